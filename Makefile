@@ -1,0 +1,57 @@
+# ==============================================================================
+# Makefile  build, simulate and sign off dhatu
+# ==============================================================================
+PYTHON_SYSTEM ?= python3
+VENV          := .venv
+PYTHON        := $(VENV)/bin/python
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER        ?= tt
+BENCH         ?= function
+
+.PHONY: all venv logic sim test check clean
+
+all: venv logic
+	signoff sim signoff/dhatu.toml $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+# The committed circuit/ctrl.spice must equal what the synthesis gives now.
+logic: build/ctrl/ctrl.spice
+	cmp -s build/ctrl/ctrl.spice circuit/ctrl.spice || \
+	  { echo "circuit/ctrl.spice is stale: cp build/ctrl/ctrl.spice circuit/"; exit 1; }
+
+build/ctrl/ctrl.v: rtl/ctrl.sv rtl/synth.ys
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -s rtl/synth.ys -l build/ctrl/yosys.log
+
+build/ctrl/ctrl.spice: build/ctrl/ctrl.v rtl/ctrl_spice.py
+	$(PYTHON_SYSTEM) rtl/ctrl_spice.py --netlist $< --output $@
+
+# ------------------------------------------------------------------------------
+# Simulation and sign-off
+# ------------------------------------------------------------------------------
+sim: venv
+	signoff sim signoff/dhatu.toml $(BENCH) --corner $(CORNER)
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+check: test logic
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done
+
+clean:
+	rm -rf build spec

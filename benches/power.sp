@@ -1,0 +1,27 @@
+dhatu power bench
+* ==============================================================================
+* power.sp  enabled supply power at a DC input
+* ==============================================================================
+.include $ROOT/circuit/dhatu.spice
+.include $ROOT/benches/loads.spice
+
+vdd   vdd 0 {vdd}
+vaux  vaux 0 {vdd}
+vsrc  src 0 {vin}
+rsrc  src vin 1k
+ven   en 0 {vdd}
+vtm   tm 0 0
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 trimword code=32
+xdut  vdd 0 vin vout en tm t0 t1 t2 t3 t4 t5 tbv tbi dhatu
+xsamp vaux 0 vout cs vaux sampler
+xbus  tbv tbi busidle
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save i(vdd) v(vdd)
+tran 0.5n 400n 0 2n
+wrdata power.txt i(vdd) v(vdd)
+.endc
+.end

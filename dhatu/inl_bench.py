@@ -1,0 +1,106 @@
+# ==============================================================================
+# inl_bench.py  trim search and end-point INL, one mismatch sample
+# ==============================================================================
+"""Command bench for the sign-off tool.
+
+The code is searched at 27 C and 1.8 V at the corner's own process, through
+TBV with TM high, then the INL is swept at the corner's supply and
+temperature. Both happen in one ngspice instance so a mismatch sample keeps
+its draw. Prints `code = N`, `step_mv = X` and `inl_mv = X`.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dhatu import measure, trim
+from dhatu.ngshared import Spice
+
+ROOT = Path(__file__).resolve().parent.parent
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 27.0
+SWEEP = (0.2, 1.4, 0.02)
+
+BENCH = """\
+* inl bench netlist
+.include {header}
+.include {cells}
+.include {root}/circuit/dhatu.spice
+.include {root}/benches/loads.spice
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
+vdd   vdd 0 {{vdd}}
+vsrc  src 0 0.8
+rsrc  src vin 1k
+ven   en 0 {{vdd}}
+vtm   tm 0 {{vdd}}
+vt0   t0 0 {{b0*vdd}}
+vt1   t1 0 {{b1*vdd}}
+vt2   t2 0 {{b2*vdd}}
+vt3   t3 0 {{b3*vdd}}
+vt4   t4 0 {{b4*vdd}}
+vt5   t5 0 {{b5*vdd}}
+xdut  vdd 0 vin vout en tm t0 t1 t2 t3 t4 t5 tbv tbi dhatu
+xsamp vdd 0 vout cs vdd sampler
+xtest tbv tbi tester
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"inl: {name} is not set; run this through the sign-off tool")
+    return value
+
+
+def set_conditions(spice, vdd, temp, code=None):
+    settings = [f"vdd={vdd}"]
+    if code is not None:
+        settings += [f"b{bit}={level}" for bit, level in enumerate(trim.code_bits(code))]
+    # alterparam takes one parameter a call
+    for setting in settings:
+        spice.command("alterparam " + setting)
+    spice.command(f"option temp={temp}")
+    spice.command("reset")
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    cells = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
+
+    netlist = folder / "inl.sp"
+    netlist.write_text(BENCH.format(header=header, cells=cells, root=ROOT))
+    spice = Spice(netlist, log=folder / "inl.log")
+
+    def step_of_code(code):
+        set_conditions(spice, SEARCH_VDD, SEARCH_TEMP, code)
+        vin, tbv = [], []
+        for first, last in (trim.P_LEVELS, trim.N_LEVELS):
+            spice.command(f"dc vsrc {first} {last + 1e-6} {last - first}")
+            vin.extend(spice.vector("v(vin)"))
+            tbv.extend(spice.vector("v(tbv)"))
+        result = trim.crossover_step(vin, tbv)
+        print(f"search code {code}: step {result * 1e3:.4f} mV", file=sys.stderr)
+        return result
+
+    code, residual = trim.search(step_of_code)
+
+    set_conditions(spice, vdd, temp, code)
+    spice.command(f"dc vsrc {SWEEP[0]} {SWEEP[1] + SWEEP[2] / 2} {SWEEP[2]}")
+    vin, vout = spice.vector("v(vin)"), spice.vector("v(vout)")
+    inl = measure.endpoint_inl(vin, vout)
+    np.savetxt(folder / "inl_sweep.txt", np.column_stack((vin, vout)), header="vin vout")
+    spice.close()
+
+    print(f"code = {code}")
+    print(f"step_mv = {residual * 1e3:.4f}")
+    print(f"inl_mv = {inl * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,177 @@
+# ==============================================================================
+# post.py  figures from the tables a bench deck wrote
+# ==============================================================================
+"""Run as `python -m dhatu.post BENCH` in the folder given by SIGNOFF_DIR.
+
+Each bench deck writes its vectors with wrdata; the figures are taken here
+so that a measure that cannot be taken fails loudly instead of keeping an
+old value.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dhatu import measure
+from dhatu.wrdata import read
+
+TOLERANCE = 0.59e-3
+# A buffer that works sits within the trim range (16 mV) plus its untrimmed
+# offset of its input; one that never started is hundreds of mV away.
+LIVE_LIMIT = 50e-3
+DEAD = 1000.0
+
+
+def table(name):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    return read(folder / name)
+
+
+def live(settled, vin, what):
+    """A buffer that never started shows a settled value far from its input."""
+    if abs(settled - vin) > LIVE_LIMIT:
+        print(f"# {what}: settled {settled:.4f} V against input {vin:.4f} V, "
+              f"more than {LIVE_LIMIT * 1e3:.0f} mV apart; the buffer is not working",
+              file=sys.stderr)
+        return False
+    return True
+
+
+def settle():
+    data = table("settle.txt")
+    time, cs, source = data["time"], data["v(cs)"], data["v(src)"]
+    steps = [0.5e-6, 2.5e-6]
+    ends = [2.5e-6, time[-1]]
+    errors, times, alive = [], [], True
+    for step, end in zip(steps, ends):
+        final = measure.value_at(time, cs, end - 1e-9)
+        alive &= live(final, measure.value_at(time, source, end - 1e-9), f"step at {step * 1e6:g} us")
+        errors.append(measure.settling_error(time, cs, step + 100e-9, end - 1e-9, final))
+        times.append(measure.settling_time(time, cs, step, end - 1e-9, final, TOLERANCE))
+    print(f"error_mv = {max(errors) * 1e3 if alive else DEAD:.5f}")
+    print(f"time_ns = {max(times) * 1e9 if alive else DEAD:.3f}")
+
+
+def function():
+    data = table("function.txt")
+    time, cs, source = data["time"], data["v(cs)"], data["v(src)"]
+    vdd = float(np.mean(data["v(vdd)"]))
+    # the switch opens on each falling edge of PHI; the first one starts the burst
+    track_ends = measure.crossings(time, data["v(phi)"], vdd / 2, rising=False)[1:]
+    last_fall = measure.crossings(time, source, 0.8, rising=False)[-1]
+    if track_ends.size == 0:
+        raise measure.MeasureError("function: PHI never fell twice")
+    references = {}
+    alive = True
+    for label, at in (("high", last_fall - 1e-9), ("low", time[-1])):
+        references[label] = measure.value_at(time, cs, at)
+        alive &= live(references[label], measure.value_at(time, source, at), f"{label} reference")
+    errors = []
+    for end in track_ends:
+        level = measure.value_at(time, source, end)
+        reference = references["high" if level > 0.8 else "low"]
+        errors.append(abs(measure.value_at(time, cs, end) - reference))
+    worst = max(errors)
+    print(f"samples = {len(errors)}")
+    print(f"error_mv = {worst * 1e3 if alive else DEAD:.5f}")
+
+
+def wake():
+    alive, errors, times = True, [], []
+    for name in sorted(Path(os.environ.get("SIGNOFF_DIR", ".")).glob("wake_*.txt")):
+        data = read(name)
+        time, cs, source = data["time"], data["v(cs)"], data["v(src)"]
+        vdd = float(np.mean(data["v(vdd)"]))
+        edges = measure.crossings(time, data["v(en)"], vdd / 2, rising=True)
+        if edges.size != 1:
+            raise measure.MeasureError(f"{name.name}: EN rose {edges.size} times, expected once")
+        edge = float(edges[0])
+        final = measure.value_at(time, cs, time[-1])
+        alive &= live(final, source[-1], name.stem)
+        errors.append(measure.settling_error(time, cs, edge + 1e-6, time[-1], final))
+        times.append(measure.settling_time(time, cs, edge, time[-1], final, TOLERANCE))
+    if not errors:
+        raise SystemExit("wake: no wake_*.txt table was written")
+    print(f"runs = {len(errors)}")
+    print(f"error_mv = {max(errors) * 1e3 if alive else DEAD:.5f}")
+    print(f"time_us = {max(times) * 1e6 if alive else DEAD:.4f}")
+
+
+def average_current(name, start):
+    data = table(name)
+    time, current = data["time"], data["i(vdd)"]
+    if not time[0] <= start < time[-1]:
+        raise measure.MeasureError(f"{name}: averaging window starts outside the record")
+    keep = time >= start
+    # supply current flows out of the source's positive node, so i(vdd) is negative
+    return -np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]), data
+
+
+def power():
+    current, data = average_current("power.txt", 100e-9)
+    vdd = float(np.mean(data["v(vdd)"]))
+    print(f"idd_ua = {current * 1e6:.3f}")
+    print(f"enabled_mw = {current * vdd * 1e3:.5f}")
+
+
+def disabled():
+    current, _ = average_current("disabled.txt", 0.5e-6)
+    print(f"idd_ua = {current * 1e6:.5f}")
+
+
+def testbus():
+    data = table("testbus.txt")
+    error = np.max(np.abs(data["v(tbv)"] - data["v(vout)"]))
+    worst = data["v(vout)"][np.argmax(np.abs(data["v(tbv)"] - data["v(vout)"]))]
+    print(f"worst_v = {worst:.4f}")
+    print(f"error_mv = {error * 1e3:.5f}")
+
+
+def loop_gain(name):
+    """Return ratio T = -v(vout)/v(fb) with the loop opened at FB."""
+    data = table(name)
+    return data["frequency"], -data["v(vout)"] / data["v(fb)"]
+
+
+def ugf():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    levels, crossings = [], []
+    for name in sorted(folder.glob("ugf_*.txt")):
+        levels.append(int(name.stem.split("_")[1]) / 1000.0)
+        crossings.append(measure.unity_gain_frequency(*loop_gain(name.name)))
+    if not levels:
+        raise SystemExit("ugf: no ugf_*.txt table was written")
+    levels, crossings = np.array(levels), np.array(crossings)
+    middle = np.isclose(levels, 0.8)
+    if not middle.any():
+        raise SystemExit("ugf: no table at 0.8 V")
+    reference = float(crossings[middle][0])
+    for level, crossing in zip(levels, crossings):
+        print(f"# {level:.2f} V  {crossing / 1e6:.2f} MHz", file=sys.stderr)
+    print(f"mid_mhz = {reference / 1e6:.3f}")
+    print(f"min_mhz = {crossings.min() / 1e6:.3f}")
+    print(f"max_mhz = {crossings.max() / 1e6:.3f}")
+    print(f"spread_pct = {measure.spread_percent(crossings, reference):.3f}")
+
+
+def loop():
+    for load in ("sample", "tester"):
+        frequency, gain = loop_gain(f"loop_{load}.txt")
+        print(f"ugf_{load}_mhz = {measure.unity_gain_frequency(frequency, gain) / 1e6:.3f}")
+        print(f"pm_{load}_deg = {measure.phase_margin(frequency, gain):.3f}")
+
+
+BENCHES = {name: globals()[name] for name in
+           ("settle", "function", "wake", "power", "disabled", "testbus", "ugf", "loop")}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python -m dhatu.post {{{','.join(BENCHES)}}}")
+    BENCHES[argv[1]]()
+
+
+if __name__ == "__main__":
+    main(sys.argv)

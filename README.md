@@ -1,0 +1,87 @@
+# dhatu
+
+dhatu is a rail-to-rail-input, unity-gain ADC driver on SKY130's 1.8 V
+devices. It buffers a 0.2 to 1.4 V input from a 1 kohm source onto the 2 pF
+sampling capacitor of a 10-bit SAR ADC, where a full-scale step must settle
+to 0.59 mV (half an LSB) within 100 ns. It sleeps between conversion bursts
+(EN low) and, with TM high, routes VOUT and a 1:50 replica of the output
+quiescent current to two test-bus lines for the production tester.
+
+Complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs are held at
+constant transconductance by current switches and 3x mirrors. Each switch
+senses the input in a replica pair of its own, so the two handovers can
+never form a loop. A folded-cascode stage sums the four drain currents and
+carries a 6-bit crossover trim, and a class-AB push-pull stage with a
+translinear driver and Miller compensation drives the load.
+
+```
+            VDD
+             |
+ VIN ---+---[ input_pairs ]==DN1,DN2,DP1,DP2==>[ summing ]==GP,GN==>[ output ]---+--- VOUT
+        |    N pair, P pair,                    folded cascodes,     class AB,   |
+        |    switch replicas,                   trim DAC <- TRIM[5:0] Miller caps|
+        |    3x mirrors                                               1:50 replica
+        |          ^                                  ^                  |       |
+        +----------|----------- VOUT (FB, inverting input of both pairs) |-------+
+                   |                                  |                  | IREP  |
+              [ bias ] NB PB NC PC VRN VRP TREF ------+------------------+       |
+                   ^                                                     v       v
+ EN, TM ------> [ ctrl ] PD PD_B TB TB_B -------------------------> [ switches ] --> TBV, TBI
+```
+
+## Results at typical
+
+The figures below come from `signoff run signoff/dhatu.toml` on the
+schematic (no layout is drawn yet), the typical column at tt (1.8 V, 27 C)
+and the worst over tt, ss_cold and ff_hot beside it. Every figure is from
+the schematic; none is from the model or an extracted layout.
+
+| Row | Limit | Typical | Worst corner | Status |
+|---|---|---|---|---|
+| settle | at most 0.59 mV | 0.136 mV | 3.28 mV, ff_hot | met at tt, pending |
+| function_tt | at most 0.59 mV | 0.262 mV | | met |
+| function | at most 0.59 mV | 0.262 mV | 1.04 mV, ff_hot | met at tt, pending |
+| wake | at most 0.59 mV | 0.019 mV (vin 0.2 V) | 0.031 mV, ff_hot | met |
+| inl | at most 0.59 mV | 0.120 mV | 12.5 mV, ff_hot | met at tt, pending |
+| inl_mismatch | at most 0.59 mV | 0.714 mV (sample 13) | | 4 of 30 samples over, pending |
+| ugf_spread | at most 25 % | 23.9 % | 58.0 %, ff_hot | met at tt, pending |
+| power | at most 0.9 mW | 0.666 mW (vin 1.4 V) | | met |
+| disabled | at most 2 uA | (held at ff_hot only) | 4.86 uA, ff_hot | pending |
+| testbus | at most 0.5 mV | 0.072 mV | 0.124 mV, ss_cold | met |
+| stability_sample | at least 45 deg | 56.2 deg (vin 1.4 V) | 55.4 deg, ss_cold | met |
+| stability_tester | at least 45 deg | 49.9 deg (vin 0.2 V) | 46.4 deg, ss_cold | met |
+| startup | at most 12 us | 9.65 us | 9.76 us, ss_cold | met |
+| offset_n_sigma (stretch) | at most 2 mV | 3.26 mV | | missed |
+| offset_p_sigma (stretch) | at most 2 mV | 4.51 mV | | missed |
+| noise (stretch) | at most 100 uV | 262 uV | | missed |
+
+The model, logic and flow rows have no bench yet. Every open row is listed
+with its reason in `signoff/pending`.
+
+## Set-up
+
+The machine needs ngspice 45, Yosys with read_slang, the SKY130A kit under
+`$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which the
+project needs and does not contain. Two commands build and check the
+design:
+
+    make            # Python environment, logic synthesis, function bench at typical
+    make check      # tests, then `signoff run` on each configuration in signoff/
+
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A run
+that ends SIGNOFF OPEN has failed items, each listed with its reason in
+`signoff/pending`.
+
+## Repository
+
+The tree follows the blocks and views below.
+
+| Folder | Content |
+|---|---|
+| circuit/ | one hand-written SPICE file for each block; ctrl.spice is generated |
+| rtl/ | ctrl.sv, its Yosys script and the script that types out ctrl.spice |
+| benches/ | ngspice decks, one for each row, and the bench loads |
+| dhatu/ | Python measures, the trim search and the INL command bench |
+| signoff/ | dhatu.toml, the locked limits and the pending list |
+| tests/ | pytest of dhatu/, with its inputs in tests/cases/ |
+| doc/ | design review and failure log |
