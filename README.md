@@ -29,6 +29,24 @@ translinear driver and Miller compensation drives the load.
  EN, TM ------> [ ctrl ] PD PD_B TB TB_B -------------------------> [ switches ] --> TBV, TBI
 ```
 
+## Pins
+
+The pins of the top cell dhatu are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VIN | in | 0.2 to 1.4 V, from a 1 kohm source with 2 ns edges |
+| VOUT | out | drives the sampling switch and 2 pF; also the inverting input |
+| EN | in | high: enabled; low: every current path off and VOUT floating |
+| TM | in | high with EN: test-bus gates closed |
+| TRIM0 to TRIM5 | in | crossover trim, offset binary, code 32 near zero |
+| TBV | analog out | VOUT through a test-bus gate (tester: 10 Mohm and 50 pF) |
+| TBI | analog out | sources 1/50 of the output PMOS quiescent current into the tester, which holds the line at 0.9 V |
+
+EN must be low while VDD ramps. The wake timer pins CLK and RDY are not
+built yet.
+
 ## Results at typical
 
 The figures below come from `signoff run signoff/dhatu.toml` on the
