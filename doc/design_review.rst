@@ -99,8 +99,9 @@ The findings are listed in the order they were raised.
        because each compares the output with its own settled value.
      - major
      - settle, function and wake fail (print 1000) when the settled output
-       is more than 20 mV from VIN; startup fails when its final bias
-       current is more than 10% from the live operating point.
+       is more than 50 mV from VIN, which leaves room for the trim range
+       and the untrimmed offset; startup fails when its final bias current
+       is more than 10% from the live operating point.
      - settle, function, wake and startup rows
    * - B2
      - The test-bus PMOS well, tied to VOUT, is forward biased when VOUT
@@ -109,7 +110,8 @@ The findings are listed in the order they were raised.
      - The well follows the higher of the two gate terminals through a
        cross-coupled PMOS pair.
      - switches block bench: 1.4 to 0.2 V step with TM high, largest
-       diffusion-over-well voltage
+       diffusion-over-well voltage (147 mV at tt); a row in the project's
+       configuration is not built yet
    * - B3
      - Wake-up is never tested with a trim code that uses the trim
        reference.
