@@ -62,8 +62,9 @@ def set_conditions(spice, vdd, temp, code=None):
     # alterparam takes one parameter a call
     for setting in settings:
         spice.command("alterparam " + setting)
-    spice.command(f"option temp={temp}")
     spice.command("reset")
+    # after reset, which restores the netlist's .temp
+    spice.command(f"option temp={temp}")
 
 
 def main():

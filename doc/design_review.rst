@@ -40,8 +40,10 @@ The findings are listed in the order they were raised.
      - Phase margin under 45 degrees from the Miller right-half-plane zero
        and the output pole.
      - blocker
-     - A res_high_po nulling resistor in series with each Miller capacitor;
-       gm_out of 2.4 mS at 100 uA.
+     - A 5 kohm res_high_po resistor in series with each Miller capacitor,
+       above 1/gm of the output devices, so the zero lies in the left
+       half-plane; gm_out of 2.4 mS at 100 uA (benches/output_ac.sp, run
+       by hand at typical).
      - stability_sample and stability_tester rows at 0.2, 0.8 and 1.4 V
    * - 3
      - Wake-timer flops clocked while EN is low exceed the disabled current
@@ -62,8 +64,9 @@ The findings are listed in the order they were raised.
      - major
      - Wide stack devices in weak inversion; each class-AB control device
        is a series pair matched by the stacks.
-     - output-stage block bench at ss (stack sink Vds 0.23 V, recorded in
-       the failures log); row-level check comes with the corners
+     - benches/output_ac.sp run by hand with the ss device models at
+       1.62 V and -40 C (nominal resistors and capacitors): stack sink Vds
+       0.234 V, I_Q 72 uA; the whole-circuit corners come next
    * - 6
      - A trim voltage that follows the bias current drifts with
        temperature while the step it cancels does not.
@@ -83,7 +86,8 @@ The findings are listed in the order they were raised.
      - Output noise of 150 to 200 uV against the 100 uV stretch target.
      - major
      - Long fold sources; the noise bench gives the total.
-     - noise row (stretch); 283 uV at typical on the first cut
+     - noise row (stretch); 262 uV at typical in ``signoff run``, so the
+       stretch target is missed
    * - 9
      - CI time underestimated by about 2.
      - minor
@@ -110,8 +114,9 @@ The findings are listed in the order they were raised.
      - The well follows the higher of the two gate terminals through a
        cross-coupled PMOS pair.
      - switches block bench: 1.4 to 0.2 V step with TM high, largest
-       diffusion-over-well voltage (147 mV at tt); a row in the project's
-       configuration is not built yet
+       diffusion-over-well voltage (147 mV at typical, benches/switches_dc.sp
+       run by hand); a row in the project's configuration is not built
+       yet
    * - B3
      - Wake-up is never tested with a trim code that uses the trim
        reference.

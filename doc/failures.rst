@@ -33,6 +33,10 @@ level shift, AI at 1.53 V) and the output branch (class-AB control, GP at
 differed by 0.8 uA. And the N tail copy fed to the fold sources was 17%
 short at the top of the range, where the branch current fell to 3.4 uA.
 
+The figures above and below come from operating points of the whole circuit
+at typical, taken in a scratch copy of the power bench's netlist, and the
+INL from ``signoff sim signoff/dhatu.toml inl --corner tt``.
+
 The level shift was replaced by a floating current source that copies the
 class-AB control and is biased by the same PCTRL and NCTRL lines, so both
 branches sit at the same voltages. The tail copy was raised from a quarter
@@ -78,8 +82,9 @@ Settle row, three attempts at typical:
 The falling step showed a slow tail of about 1 mV at 100 ns. Runs with bias
 lines bypassed in a scratch copy reduced it, and keeping the zero-current
 mirror nodes alive did not, so part of the tail is bias-line disturbance.
-The loop runs at 47 MHz rather than the 30 MHz planned, because the pairs
-give 260 uS rather than 150 uS. A 5 kohm nulling resistor moves the Miller
+The loop runs at 47 MHz (ugf bench) rather than the 30 MHz planned,
+because the pairs give about 260 uS rather than 150 uS (an operating point
+of the first-cut core with a stand-in output stage, run by hand). A 5 kohm nulling resistor moves the Miller
 zero into the left half-plane, where its phase lead lifts the margin by
 about 14 degrees and removes the ringing on the rising step.
 
@@ -100,3 +105,14 @@ input level as the pairs hand over, so H was 1.014 at low frequency and T
 came out negative. The top level now wraps an ``amplifier`` cell whose
 feedback input FB is a port, and the loop benches open the loop at FB with
 an inductor and a capacitor.
+
+6. Trim search at the corner's temperature
+------------------------------------------
+
+The INL bench is meant to find the trim code at 27 C and 1.8 V and then
+sweep at the corner. It set the temperature with ``option temp`` before
+``reset``, and ``reset`` restores the netlist's ``.temp``, so at ss_cold and
+ff_hot both the search and the sweep ran at the corner's own temperature. A
+diode and an nfet_01v8 in a libngspice session showed the order. The
+temperature is now set after ``reset``. The first ``signoff run`` figures for
+inl at ss_cold and ff_hot were taken with the fault.

@@ -7,33 +7,27 @@ import pytest
 from dhatu.wrdata import WaveformError, read
 
 
-def test_pairs_named_in_order(cases):
-    data = read(cases / "pairs.txt", ["v(a)", "v(b)"])
-    np.testing.assert_allclose(data["scale"], [0, 1e-9, 2e-9])
-    np.testing.assert_allclose(data["v(a)"], [0.1, 0.2, 0.3])
-    np.testing.assert_allclose(data["v(b)"], [2, 3, 4])
-
-
 def test_header_gives_names(cases):
     data = read(cases / "header.txt")
     np.testing.assert_allclose(data["v(b)"], [2, 3])
     assert set(data) == {"time", "v(a)", "v(b)"}
 
 
-@pytest.mark.parametrize("name", ["garbled.txt", "truncated.txt"])
+@pytest.mark.parametrize("name", ["garbled.txt", "truncated.txt", "noheader.txt"])
 def test_damaged_file_fails(cases, name):
     with pytest.raises(WaveformError):
-        read(cases / name, ["v(a)", "v(b)"])
+        read(cases / name)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(WaveformError, match="no such"):
-        read(tmp_path / "absent.txt", ["v(a)"])
+        read(tmp_path / "absent.txt")
 
 
-def test_wrong_name_count_fails(cases):
-    with pytest.raises(WaveformError):
-        read(cases / "pairs.txt", ["v(a)"])
+def test_name_count_must_match_columns(tmp_path):
+    (tmp_path / "short.txt").write_text("time v(a)\n0 1 2\n")
+    with pytest.raises(WaveformError, match="names for"):
+        read(tmp_path / "short.txt")
 
 
 def test_complex_vector_is_named_twice(cases):

@@ -60,7 +60,7 @@ the schematic; none is from the model or an extracted layout.
 | function_tt | at most 0.59 mV | 0.262 mV | | met |
 | function | at most 0.59 mV | 0.262 mV | 1.04 mV, ff_hot | met at tt, pending |
 | wake | at most 0.59 mV | 0.019 mV (vin 0.2 V) | 0.031 mV, ff_hot | met |
-| inl | at most 0.59 mV | 0.120 mV | 12.5 mV, ff_hot | met at tt, pending |
+| inl | at most 0.59 mV | 0.120 mV | 10.8 mV, ff_hot | met at tt, pending |
 | inl_mismatch | at most 0.59 mV | 0.714 mV (sample 13) | | 4 of 30 samples over, pending |
 | ugf_spread | at most 25 % | 23.9 % | 58.0 %, ff_hot | met at tt, pending |
 | power | at most 0.9 mW | 0.666 mW (vin 1.4 V) | | met |
