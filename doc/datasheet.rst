@@ -284,6 +284,12 @@ names the bench that printed the figure.
      - 89 mV, ss_cold
      - met
      - buswell
+   * - logic supply current in sleep, CLK at 20 MHz
+     - 0.5 uA max
+     - 0.0008 uA
+     - 0.064 uA, ff_hot
+     - met
+     - ctrl_sleep
    * - offset sigma, N pair (stretch)
      - 2 mV max
      - 1.89 mV
@@ -446,10 +452,13 @@ If EN rises while CLK is high, the edge that follows counts as the first,
 so the count is at least 63.5 periods, which is 1 us for a clock of up to
 63.5 MHz. EN gates CLK ahead of
 every flop and holds the flops in reset, so a clock that keeps running
-while the buffer sleeps draws no current.
+while the buffer sleeps reaches only the gating cell. The logic's own share
+of the disabled current is taken apart by the ctrl_sleep bench, which runs
+the logic alone on a supply of its own. A project row holds it to 0.5 uA.
 
 The table below gives the wake-up figures of the whole circuit (wake,
-model and function benches, extracted core). The wake time is from EN to
+model, function and disabled benches, extracted core) and the logic's own
+current (ctrl_sleep bench, schematic). The wake time is from EN to
 0.59 mV at VIN = 0.8 V, starting from the settled sleep state with VOUT at
 VDD.
 
@@ -472,6 +481,10 @@ VDD.
      -
      -
      - 1.51
+   * - logic's own supply current, CLK at 20 MHz (uA)
+     - 0.0008
+     - 0.0004
+     - 0.064
    * - time for the floating nodes to rest after EN falls (us)
      -
      -

@@ -55,7 +55,7 @@ The findings are listed in the order they were raised.
      - disabled row at ff_hot with CLK toggling at 20 MHz across EN's fall
        and over the 4 us where the current is taken; rtl/ctrl_spice.py
        refuses a netlist whose flops are not all clocked by one and2 cell
-       of EN and CLK. The logic's own supply current is not printed apart
+       of EN and CLK; ctrl_sleep row for the logic's own supply current
        (section 5, W3).
    * - 4
      - Settling fails at ss_cold, where bias current, unity-gain frequency
@@ -476,8 +476,12 @@ around it.
        shares VDD inside the amplifier. The kit's Liberty data at ff,
        1.95 V and 100 C sum to about 0.26 uA for the whole cell.
      - minor
-     - Open, in the pending list. The disabled row (1.51 uA at ff_hot)
-       includes it. A separate supply pin for the logic was not added.
+     - Fixed. The ctrl_sleep bench runs the logic alone on a supply of
+       its own, with EN low and CLK at 20 MHz, and a project row holds it
+       to the 0.5 uA that finding 3 leaves for it. It draws 0.064 uA at
+       ff_hot (``signoff sim signoff/dhatu.toml ctrl_sleep --corner
+       ff_hot``, schematic). A separate supply pin for the logic was not
+       added.
    * - W4
      - The power row was taken with CLK stopped, although the gated clock
        drives nine flops while EN is high.
@@ -488,5 +492,7 @@ around it.
      - Internal nets of the logic (the gated clock, the counter) carry no
        estimated wire load; rtl/ctrl_spice.py loads only the ports.
      - note
-     - Open, in the pending list. The routed logic's parasitics are not
-       extracted either.
+     - Fixed. rtl/ctrl_spice.py gives every inner net the Liberty's
+       default wire load for its fanout (0.33 fF for one pin to 1.55 fF
+       for the gated clock's nine). The routed logic's parasitics are not
+       extracted.

@@ -15,7 +15,8 @@ SPEC.loader.exec_module(ctrl_spice)
 def test_gated_clock_and_tie_cell(cases):
     cells = ctrl_spice.read_netlist(cases / "ctrl_gated.v")
     ctrl_spice.check_clock(cells)
-    spice = ctrl_spice.write_spice(cells, ctrl_spice.read_cell_pins(ctrl_spice.CELL_LIBRARY), "ctrl_gated.v")
+    spice = ctrl_spice.write_spice(cells, ctrl_spice.read_cell_pins(ctrl_spice.CELL_LIBRARY), "ctrl_gated.v",
+                                   ctrl_spice.read_wire_load(ctrl_spice.LIBERTY))
     assert "x_4_ EN CLK VSS VSS VDD VDD clock sky130_fd_sc_hd__and2_2" in spice
     assert "x_5_ VSS VSS VDD VDD one _5__lo sky130_fd_sc_hd__conb_1" in spice
     assert "x_6_ clock one EN VSS VSS VDD VDD RDY sky130_fd_sc_hd__dfrtp_2" in spice
@@ -32,4 +33,59 @@ def test_open_flop_pin_fails(cases, tmp_path):
     netlist.write_text((cases / "ctrl_gated.v").read_text().replace(".RESET_B(EN)", ""))
     cells = ctrl_spice.read_netlist(netlist)
     with pytest.raises(ctrl_spice.NetlistError, match="RESET_B is not connected"):
-        ctrl_spice.write_spice(cells, ctrl_spice.read_cell_pins(ctrl_spice.CELL_LIBRARY), "ctrl.v")
+        ctrl_spice.write_spice(cells, ctrl_spice.read_cell_pins(ctrl_spice.CELL_LIBRARY), "ctrl.v",
+                               ctrl_spice.read_wire_load(ctrl_spice.LIBERTY))
+
+
+# ------------------------------------------------------------------------------
+# Wire loads
+# ------------------------------------------------------------------------------
+LIBERTY_HEAD = """library (cells) {
+    capacitive_load_unit(1.0000000000, "pf");
+    wire_load("Small") {
+      capacitance : 2.0e-05;
+      resistance : 0.07;
+      slope : 10.0;
+      fanout_length( 1, 20.0);
+      fanout_length( 2, 30.0);
+    }
+    default_wire_load : "Small" ;
+}
+"""
+
+
+def test_wire_load_by_fanout(tmp_path):
+    liberty = tmp_path / "cells.lib"
+    liberty.write_text(LIBERTY_HEAD)
+    model = ctrl_spice.read_wire_load(liberty)
+    assert ctrl_spice.wire_capacitance(1, model) == pytest.approx(0.4e-15)
+    assert ctrl_spice.wire_capacitance(2, model) == pytest.approx(0.6e-15)
+    assert ctrl_spice.wire_capacitance(5, model) == pytest.approx(1.2e-15)
+    assert ctrl_spice.wire_capacitance(0, model) == 0
+
+
+def test_inner_nets_get_loads_and_ports_keep_theirs(cases):
+    cells = ctrl_spice.read_netlist(cases / "ctrl_gated.v")
+    assert ctrl_spice.fanouts(cells) == {"clock": 1, "one": 1}
+    spice = ctrl_spice.write_spice(cells, ctrl_spice.read_cell_pins(ctrl_spice.CELL_LIBRARY), "ctrl_gated.v",
+                                   ctrl_spice.read_wire_load(ctrl_spice.LIBERTY))
+    assert "cwclock clock VSS 0.330f" in spice
+    assert "cwone one VSS 0.330f" in spice
+    assert "cwen EN VSS 20f" in spice
+
+
+@pytest.mark.parametrize("broken", [
+    LIBERTY_HEAD.replace('"pf"', '"ff"'),
+    LIBERTY_HEAD.replace("slope : 10.0;", ""),
+    LIBERTY_HEAD.replace('default_wire_load : "Small"', 'default_wire_load : "Large"'),
+])
+def test_garbled_wire_load_fails(tmp_path, broken):
+    liberty = tmp_path / "cells.lib"
+    liberty.write_text(broken)
+    with pytest.raises(ctrl_spice.NetlistError):
+        ctrl_spice.read_wire_load(liberty)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(ctrl_spice.NetlistError, match="not found"):
+        ctrl_spice.read_wire_load(tmp_path / "none.lib")

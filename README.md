@@ -65,11 +65,13 @@ CLK edge earlier.
 
 The logic is synthesised by rtl/synth.ys and typed out by rtl/ctrl_spice.py
 into circuit/ctrl.spice, which refuses a netlist whose flops are not all
-clocked by one and2 cell of EN and CLK. Its checks are listed below.
+clocked by one and2 cell of EN and CLK. Each inner net of ctrl.spice gets
+the Liberty's default wire load for its fanout. Its checks are listed below.
 
 | Check | Command | Content |
 |---|---|---|
 | logic bench | `signoff sim signoff/dhatu.toml logic` | tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv in Icarus on the synthesised netlist with the kit's functional cell models (unit delay) |
+| sleep current | `signoff sim signoff/dhatu.toml ctrl_sleep` | circuit/ctrl.spice alone on a supply of its own, EN low, CLK at 20 MHz; row ctrl_sleep, at most 0.5 uA |
 | flow | `make flow` | flow/run_flow.py runs the stock OpenROAD flow (flow/config.mk, flow/ctrl.sdc) into build/flow, then OpenSTA on the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate |
 
 The self-checking testbench drives EN pulses of 1 to 64 CLK edges, EN
@@ -119,6 +121,7 @@ come from Icarus and the OpenROAD flow.
 | replica_ratio | 47.5 to 52.5 | 50.0 | 49.2, ff_hot | met |
 | replica_gate | at most 3000 ohm | 370 ohm | 1336 ohm, ss_cold | met |
 | testbus_well | at most 300 mV | 85 mV | 89 mV, ss_cold | met |
+| ctrl_sleep | at most 0.5 uA | 0.0008 uA | 0.064 uA, ff_hot | met |
 | offset_n_sigma (stretch) | at most 2 mV | 1.89 mV | | met |
 | offset_p_sigma (stretch) | at most 2 mV | 2.89 mV | | missed |
 | noise (stretch) | at most 100 uV | 352 uV | | missed |
