@@ -63,7 +63,8 @@ The findings are listed in the order they were raised.
      - major
      - Budget at ss_cold, slew boost in the summing stage, res_high_po,
        reltol=1e-4.
-     - settle row; the slew boost is not built yet (pending ``slew_boost``)
+     - settle row; the slew boost acts on the falling edge only, and
+       the rising edge is listed in the pending list (``rising_boost``)
    * - 5
      - The PMOS translinear stack does not fit 1.62 V at -40 C.
      - major
@@ -138,8 +139,8 @@ The findings are listed in the order they were raised.
      - major
      - The replica copies the output PMOS and sources I_Q/50 into TBI,
        which the tester holds at 0.9 V.
-     - a row for the ratio and the gate resistance is not built yet
-       (pending ``replica_ratio``)
+     - replica_ratio and replica_gate rows of the project's configuration
+       (benches/replica.sp)
    * - B5
      - The 100 ns limit is not applied when the sampling switch closes.
      - major
