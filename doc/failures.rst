@@ -483,3 +483,74 @@ way would need about 3.4 times the current. None is kept and the row
 stays open: meeting it takes a lower-noise load structure for the summing
 stage (for example, a mirror that does not carry the P pair's current)
 within the same power.
+
+20. Model settles the falling step too soon
+-------------------------------------------
+
+The model bench (``signoff sim signoff/dhatu.toml model --corner C``,
+drawn core) meets model_settle on the slower step, but the model settles
+the falling step 29.8 % sooner than the transistors at tt, 26.7 % at
+ss_cold and 41.1 % at ff_hot. Probes of the transistors' settle run (a
+scratch copy of the bench's deck, tt and ff_hot) show why. While VOUT
+slews, the fold node of the pair that carries the step leaves its
+operating point (DN1 falls from 1.57 to 0.47 V on the rising step at tt,
+DP1 rises from 0.34 to 1.12 V on the falling one) and returns only 40 to
+45 ns after the step. VOUT then recovers with a bump (27 mV at 48 ns on
+the falling step at tt) and, at ff_hot, a tail of -1 mV at 50 ns that
+decays with about 30 ns. Each attempt below adds an input offset that a
+slew charges and that decays after it, fitted at the corner against the
+transistors' step error. Settling times are given as model against
+transistors, in ns.
+
+.. list-table:: Recovery attempts, rising and falling step
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ff_hot
+   * - 1. one state for each edge, charged over the slew, one time constant
+     - 96.8 / 85.8, 74.2 / 76.4
+     - 58.4 / 57.9, 48.7 / 65.7
+   * - 2. as 1, charged within 1 ns
+     - 84.2 / 85.8, 73.1 / 76.4
+     - 57.4 / 57.9, 49.8 / 65.7
+   * - 3. a fast and a slow term for each edge, four states
+     - 80.2 / 85.8, 75.2 / 76.4
+     - 59.6 / 57.9, 64.1 / 65.7
+   * - 4. two states shared by the edges, an amplitude for each edge
+     - 81.9 / 85.8, 73.5 / 76.4
+     - did not finish
+   * - 5. as 4, entered as a current behind the stage's limit
+     - not run
+     - 65.6 / 57.9, 51.1 / 65.7
+   * - 6. as 4, amplitudes within half of limit / gm
+     - 81.3 / 85.8, 75.8 / 76.4
+     - did not finish
+
+Attempts 1 to 3 ran as a scratch script on the bench's tt and ff_hot run
+folders, against the transistors' settle waveform, with the amplitudes
+from a weighted linear least-squares fit over a grid of time constants
+from 4 to 64 ns. One time constant for each edge cannot follow both the
+bump and the tail, and the fit pushed the fast amplitude up to 0.9 V.
+Attempt 3 meets both edges at both corners, but with its four extra nodes
+the model's loop gain in ngspice's AC analysis rose with frequency (a
+fault of the simulator or of the compiled module; three internal nodes
+plus two were right, plus three or four were wrong), so the loop fit
+stopped. Attempts 4 to 6 ran in the model bench, fitted on the slew
+bench's 1.2 V step. Attempt 4 met both edges at tt (4.5 and 3.7 %), but at
+ff_hot the fit asked for -0.31 and +0.46 V at 5.7 ns, and the model's wake
+transient then did not finish in 4 minutes. Attempt 5 moved the slew rate
+itself and missed the falling step by 22.3 %. A variant that fed the
+states from the error without their own offset held the falling step
+0.45 V short on the slew bench at ff_hot and ss_cold, so the bench
+stopped. Attempt 6 met both edges at tt (5.2 and 0.8 %) with offsets of 35
+and 78 mV at 11 ns and tails of 1.3 and -3.3 mV at 32 ns, and its slew
+bench fit at ff_hot gave 56.9 / 57.9 and 62.2 / 65.5 ns, but the model's
+wake transient again hung in the bench's ngspice instance after the slew
+runs, while the same netlist alone finished in seconds. The hang is not
+understood, so ss_cold was not reached with attempts 4 and 6.
+
+None is kept and the model stands as before. The open fault is a recovery
+element that stays well conditioned at ff_hot: the bump and the tail need
+two time constants, and the fast amplitude must stay small enough that it
+cannot hold the stage against a slew.
