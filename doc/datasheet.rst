@@ -598,17 +598,17 @@ table below lists both.
      - 93.4
      - 38.7
 
-The model settles the falling step 27 to 41 % sooner than the
-transistors. After slewing down, the transistors recover with a bump of
-about 23 mV at tt and, at ff_hot, carry a tail of about 1 mV at 50 ns,
-for which the model has no element. Both come from the fold nodes, which
-leave their operating point while VOUT slews and return 40 to 45 ns after
-the step. Six recovery elements, each an input offset charged by the slew
-and released after it, were tried and none is kept (failure log). At ff_hot the slower step is the
-model's rising one and the transistors' falling one, so the small
-difference there is partly a coincidence. The loop fit leaves up to 16 %
-in crossover frequency and 17 degrees of margin at the low end of the
-input range.
+The model settles the falling step 27 to 41 % sooner than the transistors.
+After slewing down, the transistors recover with a bump of about 23 mV at
+tt and, at ff_hot, carry a tail of about 1 mV at 50 ns, for which the
+model has no element. Both come from the fold nodes, which leave their
+operating point while VOUT slews and return 40 to 45 ns after the step.
+Six recovery elements, each an input offset charged by the slew and
+released after it, were tried and none is kept (failure log). At ff_hot
+the slower step is the model's rising one and the transistors' falling
+one, so the small difference there is partly a coincidence. The loop fit
+leaves up to 16 % in crossover frequency and 17 degrees of margin at the
+low end of the input range.
 
 11. Linearity and Spectrum
 --------------------------
