@@ -691,7 +691,11 @@ outside the three sign-off corners (``make crossings``, extracted core):
 INL of 1.24 mV at fast process,
 1.62 V and 125 C with low resistors and capacitors, and a phase margin of
 43.0 degrees with the sampling load at slow process, 1.62 V and -40 C with
-low resistors and capacitors. The INL stretch row over temperature with
+low resistors and capacitors. Neither is mended. The INL comes from the N
+tail running in triode at 1.62 V, and the lost margin from the poles of
+the bottom mirror at VIN = 1.4 V, and the changes to the Miller network
+that restore 45 degrees there lose the model's settling agreement (failure
+log, entries 20 and 21). The INL stretch row over temperature with
 each mismatch sample's 27 C code runs outside CI (``make inl-temperature``,
 doc/records): with the code found at 27 C, 16 of 30 samples exceed
 0.59 mV at -40 C (worst 2.42 mV) and 7 of 30 at 125 C (worst 1.21 mV),

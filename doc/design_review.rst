@@ -421,21 +421,30 @@ Each figure below is the worst over the bench's input levels.
      - 0.193
      - 0.474
 
-The settle and ugf_spread misses are those of the specification's corners
-and are listed in the pending list with their attempts. Two cases are new.
+Every figure comes from the ``make crossings`` run. The settle and
+ugf_spread misses are those of the specification's corners and are listed
+in the pending list with their attempts. Two cases are new, and the
+failure log keeps their analysis and attempts.
 
-- inl at fast_hot_low is 1.24 mV. The error rises by 1.2 mV from 0.7 V to
-  1.04 V and then falls linearly by 0.9 mV to 1.4 V, which suggests that
-  the trimmed crossover step and the N region's gain both move with the
-  low supply.
-  The summing margin bench at that crossing (with the schematic core)
-  gives the fold sources xfo1 and xfi1 36 and 45 mV of saturation margin
-  at 1.1 V, where they carry 82 uA, and the bottom cascode xbco 12 mV at
-  1.4 V. Lowering NC by 43 mV (xnc_res at 150 squares) raised xbco's
-  margin to 70 mV but left inl at 1.19 mV, so the fold sources' drain
-  difference, which follows the N tail, is the likely cause. Not mended.
-- stability_sample at slow_rc_low is 43.0 degrees at 1.4 V, where the low
-  nulling resistors move the Miller zero up. Not mended.
+- inl at fast_hot_low is 1.24 mV with the 27 C code. At 1.62 V the N tail
+  runs in triode up to VIN = 1.05 V with the currents of that corner, and
+  its current keeps rising over the N region, while the copy that feeds
+  the fold sources does not follow it. The fold sources, 36 to 45 mV from
+  triode, turn the Vsg difference between xco and xci (DIBL) into an
+  offset that moves with VIN. Of three attempts with the inl bench
+  (entry 21), the best, the N tail mirror at twice the width and the N
+  pair at 1.5 times, gave 0.654 mV on the schematic and was not kept.
+  Meeting the row takes a tail that stays in saturation at 1.62 V and a
+  fold-source copy taken from the tail's own current. Not mended.
+- stability_sample at slow_rc_low is 43.0 degrees at 1.4 V. Added
+  capacitance on one net at a time places the lag in the path from DN2
+  through the bottom mirror into GN, whose poles sit lowest at 1.4 V,
+  where the mirror carries the branch current alone, while low MIM
+  capacitance lifts the crossover towards them. Seven changes to the
+  Miller capacitors and nulling resistors (entry 20) reached 45.3 to
+  47.3 degrees there, but every one whose model bench was run lost the
+  model_settle row at tt or ss_cold, which is met at the specification's
+  corners. Not mended.
 
 Both stand in the pending list under ``crossings``.
 

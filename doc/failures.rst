@@ -483,3 +483,162 @@ way would need about 3.4 times the current. None is kept and the row
 stays open: meeting it takes a lower-noise load structure for the summing
 stage (for example, a mirror that does not carry the P pair's current)
 within the same power.
+
+20. Phase margin at slow process with low resistors and capacitors
+------------------------------------------------------------------
+
+The range-crossing run of the loop bench (``signoff sim
+benches/crossings.toml loop --corner slow_rc_low``, drawn core) gave 43.0
+degrees with the sampling load at VIN = 1.4 V, against 57.2 and 74.6
+degrees at 0.2 and 0.8 V. At 1.4 V the loop gain loses phase from about
+10 MHz on (131.8 degrees of lag at 30 MHz against 105.4 at 0.8 V), so a
+pole sits near the crossover. An operating point at that level showed the
+output PMOS at the edge of triode (Vsd and Vdsat both 0.22 V), but 40 %
+more output PMOS fingers gained only 1.3 degrees. Scratch copies of the
+bench's deck, run with ngspice at the same corner, with 50 fF added to one
+net at a time, found the pole. The margin moved by -2.4 degrees for DP1,
+-2.0 for BI, -1.5 for DN2, -0.9 for GN and -0.5 for DN1, and by +1.7
+degrees for DP2. The lag therefore comes from the path from DN2 through
+the bottom mirror and xbco into GN. At 1.4 V the P pair is off, so the
+mirror and xbco carry the branch current alone and their poles sit
+lowest, and low MIM capacitance lifts the crossover towards poles that
+transistor capacitance sets.
+
+The attempts below change only the Miller capacitors and nulling
+resistors. Each was run with the loop bench at the named corners, and the
+table gives the least margin with the sampling load in degrees. The model
+bench (``signoff sim signoff/dhatu.toml model --corner C``) gives 12.1 %
+at tt for the design as built, with the model settling sooner than the
+transistors (75.4 against 85.8 ns on the rising step). Figures not listed
+were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - slow_rc_low
+     - ff_hot
+     - Other figures
+   * - 1. both nulling resistors at 9 kohm (l = 23)
+     - 45.3
+     -
+     -
+   * - 2. both nulling resistors at 11 kohm (l = 28)
+     - 46.7
+     - 45.4 (0.8 V)
+     - 56.4 at ss_cold
+   * - 3. GN nulling resistor alone at 11 kohm
+     - 46.8
+     - 51.7
+     - settle 8.32 mV at ss_cold (7.45 mV before), 0.257 mV at tt;
+       ugf_spread 56.9 % at tt, 79.6 % at ss_cold, 38.9 % at ff_hot
+   * - 4. both Miller capacitors at 0.49 pF (15.6 um)
+     - 47.3
+     - 54.9
+     - settle 14.9 mV at ss_cold, 0.357 mV at tt; model_settle 26.3 %
+       at tt
+   * - 5. Cc split as 0.36 pF on GP and 0.54 pF on GN, GN nulling
+       resistor at 9.3 kohm (l = 24)
+     - 46.4
+     - 53.4
+     - settle 4.36 mV at ss_cold, 0.338 mV at tt; ugf_spread 46.6 %,
+       62.5 % and 34.3 %; model_settle 23.3 % at tt, 19.3 % at ss_cold,
+       15.4 % at ff_hot; function 0.234 mV at tt
+   * - 6. GN Miller capacitor alone at 0.54 pF (16.3 um)
+     - 47.0 (scratch deck)
+     -
+     - model_settle 24.4 % at tt
+   * - 7. GN Miller capacitor alone at 0.49 pF (15.6 um)
+     - 45.5
+     -
+     - model_settle 14.2 % at tt, 17.2 % at ss_cold, 10.4 % at ff_hot;
+       settle 7.91 mV at ss_cold, 0.272 mV at tt
+
+Attempt 5 met every loop row at the three corners (55.1, 57.0 and 53.4
+degrees with the sampling load) and at the four crossings (46.4 degrees
+or more), and it shortened the slow step at ss_cold. None is kept,
+because every attempt whose model bench was run lost the model_settle
+row, which is met today: attempts 4 to 6 at tt and attempt 7, the
+smallest change that meets the crossing (by 0.5 degrees), at ss_cold.
+Attempt 1 meets the crossing by 0.3 degrees, attempt 2 by 1.7 degrees
+with 45.4 degrees left at ff_hot, and attempt 3 raises the UGF spread by
+5 to 22 points. The fitted model takes the larger phase margin from the
+loop bench and settles sooner (63.9 to 68.9 ns at tt in attempts 4 to 6,
+against 75.4 ns), while the transistors' step does not shorten with it (83.4 to
+92.8 ns against 85.8 ns). Their step is set by the recovery from slewing
+and a slow tail that the model has no element for, as the pending list
+notes for the model's edges. The case stays listed with its figure of
+43.0 degrees. Mending it takes either a model that follows that recovery,
+after which attempt 5 is the candidate, or a higher pole in the mirror
+path at the top of the range, which is a change to the summing stage.
+
+21. INL at fast process, 1.62 V and 125 C
+-----------------------------------------
+
+The range-crossing run of the inl bench (``signoff sim
+benches/crossings.toml inl --corner fast_hot_low --samples 0``) gave
+1.24 mV on the drawn core and 1.21 mV on the schematic core (``-D
+core_layout=``), both with the 27 C code 34, against 0.59 mV. The error
+rises by 1.2 mV from 0.7 to 1.04 V and falls by 0.9 mV from there to
+1.4 V. At ff_hot, with 0.36 V more supply, the row is met (0.429 mV).
+
+A DC sweep of the follower at code 34 with the pair and summing currents
+saved (a scratch copy of the margin bench's deck, schematic core, same
+corner) shows the cause. The branch current is 22 to 33 uA at this corner
+against its 10 uA design value, so each N pair device carries 40 to 54 uA
+in the N region and needs a Vgs of about 0.75 V. The N tail (xbn, L = 0.5)
+then sits in triode with CSN at 0.2 to 0.3 V up to VIN = 1.05 V, which
+spreads the handover from 0.7 to 1.04 V, and its current keeps rising over
+the whole N region (xbn from 92 to 117 uA). The copy of the N tail that
+feeds the fold sources (NT) follows the intended tail current rather than
+this one, so the cascode current falls from 33 to 27 uA across the N
+region. The fold sources run 36 to 45 mV from triode, where their output
+conductance is about 40 uS, and xco and xci differ in Vsg by 7 to 10 mV
+because their drains sit 0.2 and 0.6 V below their sources (DIBL). The two
+fold currents then differ by 0.3 to 0.45 uA, an offset that follows the N
+tail.
+
+The attempts below were run with the inl bench at fast_hot_low, each with
+the code its own search found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Core
+     - Code
+     - INL (mV)
+   * - 1. NC lowered by 43 mV (xnc_res at 150 squares), from the range
+       crossings of the design review
+     - not recorded
+     - not recorded
+     - 1.19
+   * - 2. N tail mirror at twice the width at the same ratios (xbn, xsp,
+       xnt1 and the diode xfpd)
+     - schematic
+     - 34
+     - 0.938
+   * - 3. as 2, with the N pair at 1.5 times the width (xmn1 and xmn2 at
+       18/4)
+     - schematic
+     - 34
+     - 0.654
+
+Attempt 3 removes the bump in the handover. What is left is a droop of
+0.4 mV between 0.2 and 0.26 V, present before the change as well, and a
+fall of 0.9 mV/V over the N region. Further changes on top of
+attempt 3 were tried only in the DC sweep at code 34, not with the bench:
+xci narrowed to 112 um to balance the DIBL (0.75 mV), fold sources at
+160 um (0.64 mV) and cascodes at L = 1.5 (0.67 mV). The tail mirror at
+three times the width without the pair change gave 1.10 mV, worse than at
+twice, so the figure is not a monotonic function of the tail's headroom
+alone.
+
+None is kept. Attempt 3 still misses, and it raises the N pair's gm by
+about 1.2 and doubles the gate capacitance on FPD, the P switch's line,
+which would move the UGF spread, the switch speed and settling and the
+N pair's offset, none of which were rerun. Meeting the row at this
+crossing takes an N tail that stays in saturation at 1.62 V with the
+currents of this corner, and a fold-source copy taken from the tail's own
+current rather than from its reference, which is a change of structure in
+the input pairs and the summing stage. The case stays listed.
