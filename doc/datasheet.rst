@@ -679,7 +679,10 @@ The stretch rows gate nothing and are listed with their figures.
      - The slew rate at ss_cold is 20 V/us against the 80 V/us of the
        budget. Both class-AB gates must move together at about 36 uA each
        with 0.45 pF Miller capacitors, and the falling-edge boost gives 9
-       to 15 uA. The rising edge has no boost.
+       to 15 uA. The rising edge has no boost. A boost on both edges
+       gave 4.20 mV, but it rang after the rising slew, raised the
+       function error to 0.845 mV and lost the model's agreement, so it
+       was not kept (failure log).
    * - UGF spread
      - 38.5 % (tt), 57.7 % (ss_cold)
      - At ss_cold and 1.62 V neither pair conducts fully near the 0.8 V

@@ -713,3 +713,164 @@ crossing takes an N tail that stays in saturation at 1.62 V with the
 currents of this corner, and a fold-source copy taken from the tail's own
 current rather than from its reference, which is a change of structure in
 the input pairs and the summing stage. The case stays listed.
+
+23. Slew boost on the rising edge, and on both gates
+----------------------------------------------------
+
+Settle at ss_cold was 4.47 mV on the rising step and 7.45 mV on the
+falling step with the drawn core, and 3.03 and 4.97 mV on the schematic
+(settle bench, ``signoff sim signoff/dhatu.toml settle --corner ss_cold``,
+with ``-D core_layout=`` for the schematic). Each step's error at 100 ns
+is read separately from the bench's record. A step probe (a scratch copy
+of the settle deck saving more nodes, run with the same ngspice settings)
+showed the two limits. On the rising step the N tail, about 60 uA at the
+top of the range, outgrows the top fold source (the branch current plus
+half the tail). xco cuts off, DN1 falls to 0.27 V, xmn1 leaves saturation
+and xmn2 takes the excess, which leaves twice the branch current, 12 to
+30 uA, to pull the gates down. On the falling step GP is fed only by
+xco's branch current of 9 uA while the falling VOUT drags it down through
+its Miller capacitor, so the output PMOS conducts up to 100 uA against
+the NMOS.
+
+The rising boost tried here is an NMOS detector (xrd1) from a PMOS diode
+to DN1 with its gate on DN2, off at Vgs = 0 while the fold is balanced.
+Once DN1 falls a threshold below DN2 it feeds DN1, so xmn1 keeps the
+whole tail, and two mirrors copy its current into a gate. The figures
+below are the error at 100 ns of each step in mV, rising then falling.
+
+.. list-table:: Boost attempts, settle bench
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold
+     - tt
+     - ff_hot
+   * - as built, schematic
+     - 3.03, 4.97
+     - 0.039, 0.188
+     - 0.006, 0.084
+   * - 1. rising detector mirrored 1:1 into GN, schematic
+     - 0.99, 4.96
+     - 0.271, 0.183
+     - 0.010, 0.084
+   * - 2. as 1, with a 2.5 uA sink on the mirror's NMOS diode, schematic
+     - 0.744, 4.96
+     - 0.029, 0.188
+     - 0.007, 0.084
+   * - 3. as 2, with a second 1:1 output into GP, schematic
+     - 0.663, 4.99
+     - 0.029, 0.188
+     - 0.015, 0.084
+   * - 4. as 3, the falling mirror with a second 1:1 output into GP and
+       a 2.5 uA dead zone on its PMOS diode, schematic
+     - 0.670, 0.512
+     - 0.028, 0.019
+     - 0.015, 0.021
+   * - 5. as 4, rising outputs at 1:0.5 and at 1:2 each, schematic
+     - 0.785 and 0.733 rising
+     - not run
+     - not run
+   * - 6. as 4, drawn core
+     - 4.31, 1.14
+     - 0.114, 0.053
+     - not run
+   * - 7. as 6, rising boost into GN alone (1:0.5, 1:1, 1:2), drawn core
+     - 4.45, 3.98 and 5.46 rising, 1.15 falling
+     - 0.145, 0.127 and not run
+     - not run
+   * - 8. as 7 at 1:1, with a second detector on DN2 into the falling
+       mirror, drawn core
+     - 5.41, 1.24
+     - 0.138, 0.056
+     - not run
+   * - 9. as 6, rising boost into GP alone, drawn core
+     - 3.88, 1.14
+     - 0.141, 0.047
+     - 0.056, 0.037
+   * - 10. as 9, with the sleep switch xrbs, drawn core
+     - 4.20, 1.11
+     - 0.138, 0.048
+     - 0.050, 0.036
+
+Attempt 1 moved the settled output at ff_hot by 2.2 mV: with RZ at VDD
+the LVT mirror device xrd3 still leaks 0.45 uA at 125 C, and the mirror
+copied it into GN. The sink of attempt 2 takes that leak and the first
+2.5 uA of every boost, so the output also lets go within a few ns instead
+of on the 1/t tail of a mirror whose diode runs out of current. The same
+dead zone on the falling mirror allowed a second output into GP there,
+which moved the falling error at ss_cold from 4.97 to 0.51 mV on the
+schematic. Attempt 9 with the full bench list gave a disabled current of
+2.46 uA at ff_hot (``signoff sim signoff/dhatu.toml disabled --corner
+ff_hot``), because in sleep xrd3's leak passed the NMOS diode and xrd5
+copied it from GP, which sleep holds at VDD. A regular PMOS switch on
+xrd3's source, off in sleep, brought it back to 1.54 uA.
+
+Attempt 10 was the best. On the drawn core its falling step meets the row
+at ss_cold and its rising step does not. The rising boost brings VOUT to
+1.4 V 44 ns after the step instead of 73 ns, but VOUT then overshoots by
+63 mV (35 mV before) and rings with a period of about 45 ns, near the
+crossover, and the error at 100 ns is that ringing. More boost raises the
+overshoot, less lengthens the slew, and a detector on DN2 that boosts the
+return from the overshoot made it worse. On the schematic a similar
+overshoot dies out within one period, so what is left on the rising edge
+is the drawn core's large-signal recovery (entry 13), not the current the
+summing stage can deliver.
+
+The other rows the summing stage can move were run on attempt 10 with the
+drawn core, each with ``signoff sim signoff/dhatu.toml BENCH --corner
+CORNER``, and are listed below with the figures before the change. On the
+schematic, attempt 10 gives 0.843 and 0.513 mV at ss_cold, 0.031 mV at tt
+and 0.021 mV at ff_hot.
+
+.. list-table:: Rows on the drawn core with attempt 10
+   :header-rows: 1
+
+   * - Row (bench, corner)
+     - Before
+     - Attempt 10
+   * - inl (inl, ff_hot)
+     - 0.429 mV
+     - 0.418 mV
+   * - stability_sample (loop, worst of three corners)
+     - 50.6 deg
+     - 49.96 deg (ff_hot, 1.4 V)
+   * - power (power, tt)
+     - 0.836 mW
+     - 0.836 mW
+   * - disabled (disabled, ff_hot)
+     - 1.51 uA
+     - 1.54 uA
+   * - startup (startup, ss_cold)
+     - 9.77 us
+     - 9.76 us
+   * - function (function, tt, ss_cold, ff_hot)
+     - 0.160, 0.661, 0.046 mV
+     - 0.143, 0.845, 0.143 mV
+
+The function row at ss_cold was missed before and is missed by more now,
+from the same overshoot after the rising slew. The summing margin bench
+runs on the schematic core only, because it reads device names. At tt
+(``-D core_layout=``) the new devices keep 176 mV (xrd1) to 1757 mV
+(xrd3) at rest, and the falling mirror's diode xsd4 reads -40 mV because
+the dead zone holds it at VDD with no current.
+
+Attempt 10 was not kept, because the model bench (``signoff sim
+signoff/dhatu.toml model --corner C``, drawn core) lost model_settle with
+it: 10.3 % at tt, 23.6 % at ss_cold and 22.6 % at ff_hot. The model has no
+element for the ringing after the boosted rising slew at ss_cold (127.8 ns
+against the model's 97.6 ns), and at ff_hot the transistors now settle
+the rising step in 53 ns while the model, which rings longer, takes 65 ns.
+A sixth-order fit of gm and the second pole against input level brought
+the loop fit at ff_hot from 16 to 3.8 % and model_settle there to 15.5 %,
+but left ss_cold at 24.8 %. Taking the slew rate over 5 to 95 % of the
+step instead of 10 to 90 % changed neither corner by more than 0.5 %.
+
+The falling boost of attempt 10 alone, without the rising detector, was
+run as well. The model bench's transistor run gave 4.49 mV rising and
+1.04 mV falling at ss_cold, model_settle 14.2 % there, and the function
+bench 0.720 mV at ss_cold against 0.661 mV before, so the function row
+would have been missed by more and model_settle held by a margin of 0.8 %.
+It was not kept either. The stage stands as before, with the falling
+boost into GN alone. The rising edge needs the drawn core's recovery after
+a boosted slew to be understood first, and the model then needs an element
+for it.
