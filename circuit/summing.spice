@@ -43,7 +43,10 @@ xcsr  VDD PCSR VSS sky130_fd_pr__res_high_po w=0.35 l=17.3                      
 * VOUT is parked at VDD, which holds the P pair's clamp follower on, so
 * every path from DP1 and DP2 to VSS must be cut. The diode alone leaves PCS
 * one threshold below VDD, where xci still charges BI up and the bottom
-* mirror turns on. The boost detector is cut by its gate line.
+* mirror turns on. The boost detector's gate line is pulled to VDD, which
+* cuts it at tt and ss_cold. At ff_hot it still passes about 0.12 uA from
+* DP1, which holds SW 0.1 V below VDD, so xsd5 passes about 0.27 uA into GN,
+* which sleep holds at VSS.
 xcsp  PCS PD_B VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbip  BI  PD   VSS  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbp  SBG PD_B VDD  VDD sky130_fd_pr__pfet_01v8     w=1   l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -53,10 +53,13 @@ PREAMBLE = """\
 .param code=32
 """
 
+# Trapezoidal steps stall on the model's wake from VDD at ss_cold with the
+# LVT sampling gate, so the model's circuits integrate with Gear.
 MODEL_CARD = """\
 .control
 pre_osdi {osdi}
 .endc
+.option method=gear
 .include {card}
 """
 
@@ -153,6 +156,10 @@ class Bench:
         if self.spice is None:
             self.spice = Spice(netlist, log=self.folder / "model.log")
         else:
+            # Earlier circuits and their plots would otherwise stay in the
+            # shared instance, and a wake run after a dozen others crept on.
+            self.spice.command("destroy all")
+            self.spice.command("remcirc")
             self.spice.command(f"source {netlist}")
         return self.spice
 

@@ -506,3 +506,69 @@ around it.
        default wire load for its fanout (0.33 fF for one pin to 1.55 fF
        for the gated clock's nine). The routed logic's parasitics are not
        extracted.
+
+6. Review of the two-edge slew boost
+------------------------------------
+
+A rising-edge boost and a second output of the falling boost into GP
+(failure log, entry 23) changed the structure of the summing stage, so
+the change was reviewed against the specification before it could be
+merged. The review read the netlist and its failure-log entry, and ran
+the settle, inl (tt and ss_cold), wake (ss_cold and ff_hot) and loop
+benches on the drawn core, the loop and disabled benches at the crossings
+slow_rc_low and fast_rc_high, and scratch decks outside CI for steps of
+several sizes, the boost currents during a rising step, rest currents
+against VIN at the fast crossings and 20 us of sleep. INL with mismatch,
+the ugf, testbus, power, startup and function benches, an AC analysis
+with the boost partly on, and a sine near the dead zones were not run.
+The change was not kept (entry 23), so findings R1, R2 and R5 have no
+action beyond that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Action
+   * - R1
+     - Settle at ss_cold stays missed (4.196 mV on the rising step), and
+       the rising boost raises the overshoot of rising steps of every
+       size (0.6 to 1.3 V: 46 mV before, 85 mV after). The boost is off
+       by 50 ns, but it leaves GP 128 mV below its settled value when VOUT
+       arrives, and the 6 uA branch current must pull it back.
+     - major
+     - Change not kept. Settle and function at ss_cold stay in the
+       pending list.
+   * - R2
+     - stability_sample at slow_rc_low fell from 43.04 to 42.18 degrees
+       at 1.4 V, from the drains of xsd6 and xrd5 on GP.
+     - minor
+     - Change not kept. The pending list keeps 43.0 degrees.
+   * - R3
+     - The bench's sampling gate was open near mid-range at ss_cold: a
+       falling step from 1.4 to 1.0 V left 3.2 mV on the capacitor at
+       100 ns while VOUT was within 0.06 mV. A DC probe of the gate gave
+       89 kohm at 0.9 V and 13 kohm at 1.0 V at ss_cold, and 1.1 kohm at
+       1.0 V at tt, against the 400 ohm its comment claimed. Present
+       before the change, and no row steps to mid-range.
+     - major
+     - Fixed in benches/loads.spice: LVT devices at twice the width, at
+       most 583 ohm over 0.2 to 1.4 V at every corner (DC probe, outside
+       CI). The settle row keeps the specification's full-scale step.
+   * - R4
+     - In sleep at ff_hot the falling boost's detector xsd1 still passes
+       about 0.12 uA from DP1, which holds SW 0.1 V below VDD, so xsd5
+       passes about 0.27 uA into GN, some 0.39 uA of the disabled
+       current. The netlist's comment said the detector was cut. Present
+       before the change.
+     - note
+     - Comment corrected. A sleep pull-up on SW was not added, because
+       the disabled row is met (1.51 uA at ff_hot) and the drawn core
+       would need a new review and layout.
+   * - R5
+     - The VOUT track of the extracted core couples 8.3 and 5.1 fF to the
+       new nodes RW and RZ, which rises 89 mV above VDD on a step at
+       ff_hot. No output error was found.
+     - note
+     - Change not kept.
