@@ -156,8 +156,7 @@ class Bench:
         if self.spice is None:
             self.spice = Spice(netlist, log=self.folder / "model.log")
         else:
-            # Earlier circuits and their plots would otherwise stay in the
-            # shared instance, and a wake run after a dozen others crept on.
+            # drop earlier circuits and plots, which otherwise pile up in memory
             self.spice.command("destroy all")
             self.spice.command("remcirc")
             self.spice.command(f"source {netlist}")
