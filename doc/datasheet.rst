@@ -122,8 +122,11 @@ resistor and capacitor corners.
      - 125
      - low
 
-The load is the ADC's sampling switch (a transmission gate of kit devices)
-and a 2 pF MIM capacitor. In test mode the tester adds 10 Mohm and 50 pF on
+The load is the ADC's sampling switch (a transmission gate of kit LVT
+devices, at most 583 ohm over 0.2 to 1.4 V at every corner) and a 2 pF MIM
+capacitor. A gate of regular-threshold devices would be open near 0.9 V at
+1.62 V and -40 C (89 kohm there), so the ADC must use LVT devices or a
+bootstrapped switch. In test mode the tester adds 10 Mohm and 50 pF on
 TBV and holds TBI at 0.9 V.
 
 4. Results
@@ -148,21 +151,21 @@ names the bench that printed the figure.
      - Bench
    * - settling of a 1.2 V step at 100 ns
      - 0.59 mV max
-     - 0.284 mV
-     - 7.45 mV, ss_cold
+     - 0.312 mV
+     - 7.48 mV, ss_cold
      - missed
      - settle
    * - burst after wake, at tt
      - 0.59 mV max
-     - 0.160 mV
+     - 0.419 mV
      -
      - met
      - function
    * - burst after wake, every corner
      - 0.59 mV max
-     - 0.160 mV
-     - 0.661 mV, ss_cold
-     - missed
+     - 0.419 mV
+     - 0.419 mV, tt
+     - met
      - function
    * - wake-up error at 1 us
      - 0.59 mV max
@@ -184,13 +187,13 @@ names the bench that printed the figure.
      - inl
    * - UGF spread over the input range
      - 25 % max
-     - 38.5 %
-     - 57.7 %, ss_cold
+     - 37.0 %
+     - 69.7 %, ss_cold
      - missed
      - ugf
    * - enabled power, CLK at 100 MHz
      - 0.9 mW max
-     - 0.836 mW (VIN 1.4 V)
+     - 0.837 mW (VIN 1.4 V)
      -
      - met
      - power
@@ -208,14 +211,14 @@ names the bench that printed the figure.
      - testbus
    * - phase margin, sampling load
      - 45 deg min
-     - 51.9 deg (VIN 1.4 V)
-     - 50.6 deg, ff_hot
+     - 50.2 deg (VIN 1.4 V)
+     - 48.2 deg, ff_hot (VIN 0.8 V)
      - met
      - loop
    * - phase margin, tester load
      - 45 deg min
-     - 69.9 deg (VIN 1.4 V)
-     - 69.4 deg, ff_hot
+     - 69.1 deg (VIN 1.4 V)
+     - 68.6 deg, ff_hot
      - met
      - loop
    * - bias start-up
@@ -226,8 +229,8 @@ names the bench that printed the figure.
      - startup
    * - model settling against transistors
      - 15 % max
-     - 12.1 %
-     - 13.8 %, ss_cold
+     - 10.4 %
+     - 12.5 %, ss_cold
      - met
      - model
    * - logic testbench failures
@@ -262,8 +265,8 @@ names the bench that printed the figure.
      - flow
    * - output noise, 1 kHz to 100 MHz
      - 195 uV max
-     - 352 uV
-     - 465 uV, ff_hot
+     - 369 uV
+     - 479 uV, ff_hot
      - missed
      - noise
    * - output current over TBI current
@@ -304,7 +307,7 @@ names the bench that printed the figure.
      - offset
    * - output noise (stretch)
      - 100 uV max
-     - 352 uV
+     - 369 uV
      -
      - missed
      - noise
@@ -352,8 +355,8 @@ budget below.
 
 The unity-gain frequency must therefore be at least 24 MHz at 0.8 V at
 ss_cold, and 30 MHz at typical was the design target. The loop bench gives
-33.7 MHz at tt, 21.5 MHz at ss_cold and 47.8 MHz at ff_hot at 0.8 V with
-the sampling load (extracted core). At ss_cold the slew rate is 20 V/us
+34.4 MHz at tt, 20.2 MHz at ss_cold and 47.9 MHz at ff_hot at 0.8 V with
+the sampling load (extracted core). At ss_cold the slew rate is 21 V/us
 on a 1.2 V step (model bench), a quarter of the 80 V/us that the budget
 needs, so slewing takes most of the 100 ns and the settle row is missed
 there. The figure below gives the UGF over the input range at tt (ugf
@@ -471,7 +474,7 @@ VDD.
      - ff_hot
    * - wake time to 0.59 mV (ns)
      - 107
-     - 276
+     - 189
      - 139
    * - error at 1 us, worst of 0.2, 0.8 and 1.4 V (mV)
      - 0.031
@@ -511,7 +514,9 @@ is pulled to VDD as in the transistors.
 
 The model bench fits every parameter at the corner where it runs, from
 block benches of the transistors with the extracted core, and then runs
-the fitted model and the transistors on the settle stimulus. The fitted
+the fitted model and the transistors on the settle stimulus. The model's
+circuits integrate with Gear, because trapezoidal steps stalled on its
+wake from VDD at ss_cold (failure log). The fitted
 parameters are listed below (model bench, ``signoff run``).
 
 .. list-table::
@@ -526,33 +531,33 @@ parameters are listed below (model bench, ``signoff run``).
      - 151
      - 235
    * - Miller capacitance (pF)
-     - 0.936
-     - 1.117
-     - 0.782
+     - 0.916
+     - 1.193
+     - 0.781
    * - low-frequency loop gain (dB)
      - 94.5
      - 82.3
      - 82.6
    * - UGF at 0.8 V (MHz)
-     - 33.7
-     - 21.5
-     - 47.8
+     - 34.4
+     - 20.2
+     - 47.9
    * - phase margin at 0.8 V (deg)
-     - 60.5
-     - 81.1
-     - 51.1
+     - 56.8
+     - 60.0
+     - 48.1
    * - second pole (MHz)
-     - 117
-     - 57
-     - 96
+     - 110
+     - 66
+     - 101
    * - output resistance (ohm)
-     - 1259
-     - 1616
+     - 1255
+     - 1626
      - 1211
    * - slew rate, rising and falling (V/us)
-     - 38.4, 39.0
-     - 20.3, 21.7
-     - 72.9, 74.3
+     - 38.5, 39.2
+     - 20.6, 21.7
+     - 73.6, 75.1
    * - wake time constant (ns)
      - 10.2
      - 11.4
@@ -578,27 +583,27 @@ table below lists both.
      - ss_cold
      - ff_hot
    * - settling, transistors
-     - 85.8
-     - 132.2
-     - 65.7
+     - 84.8
+     - 129.2
+     - 65.5
    * - settling, model
-     - 75.4
-     - 113.9
-     - 66.1
+     - 76.0
+     - 113.0
+     - 68.4
    * - difference (model_settle, %)
-     - 12.1
-     - 13.8
-     - 0.5
+     - 10.4
+     - 12.5
+     - 4.4
    * - falling step, transistors
      - 76.4
-     - 127.4
-     - 65.7
+     - 127.2
+     - 65.5
    * - falling step, model
-     - 53.6
-     - 93.4
-     - 38.7
+     - 60.7
+     - 95.3
+     - 44.7
 
-The model settles the falling step 27 to 41 % sooner than the transistors.
+The model settles the falling step 21 to 32 % sooner than the transistors.
 After slewing down, the transistors recover with a bump of about 23 mV at
 tt and, at ff_hot, carry a tail of about 1 mV at 50 ns, for which the
 model has no element. Both come from the fold nodes, which leave their
@@ -629,12 +634,12 @@ results are listed below.
    * - fine INL, end point, code 34
      - 0.158 mV
    * - SFDR at 493 kHz
-     - 48.6 dB
+     - 50.9 dB
    * - SFDR of the ideal quantiser alone, same record
      - 76.8 dB
 
-The largest spur is the second harmonic. With 11 cycles instead of 101 it
-falls by 18.6 dB, close to the ratio of the tone frequencies, so it comes
+The largest spur is the second harmonic. With 11 cycles instead of 101 (a
+single run with the earlier sampling gate) it falls by 18.6 dB, close to the ratio of the tone frequencies, so it comes
 from a delay that changes with the input level rather than from the static
 transfer curve. It follows the crossover frequency, which falls from
 46 MHz at 0.2 V to 29 MHz at 1.4 V, so the SFDR is limited by the UGF
@@ -674,17 +679,18 @@ The stretch rows gate nothing and are listed with their figures.
    * - Row
      - Best figure
      - Cause
-   * - settle and function at ss_cold
-     - 7.45 and 0.661 mV
-     - The slew rate at ss_cold is 20 V/us against the 80 V/us of the
+   * - settle at ss_cold
+     - 7.48 mV
+     - The slew rate at ss_cold is 21 V/us against the 80 V/us of the
        budget. Both class-AB gates must move together at about 36 uA each
        with 0.45 pF Miller capacitors, and the falling-edge boost gives 9
        to 15 uA. The rising edge has no boost. A boost on both edges
        gave 4.20 mV, but it rang after the rising slew, raised the
-       function error to 0.845 mV and lost the model's agreement, so it
-       was not kept (failure log).
+       function error at ss_cold from 0.661 to 0.845 mV (both with the
+       earlier sampling gate) and lost the model's agreement, so it was
+       not kept (failure log).
    * - UGF spread
-     - 38.5 % (tt), 57.7 % (ss_cold)
+     - 37.0 % (tt), 69.7 % (ss_cold)
      - At ss_cold and 1.62 V neither pair conducts fully near the 0.8 V
        reference, so the handover edge sits on it (a DC sweep of the pair
        currents, failure log). The best attempt met tt and ff_hot on the
@@ -695,7 +701,7 @@ The stretch rows gate nothing and are listed with their figures.
        follow the tails, so their mismatch becomes an offset that moves
        with VIN, which no trim removes.
    * - output noise
-     - 352 uV (tt), 465 uV (ff_hot)
+     - 369 uV (tt), 479 uV (ff_hot)
      - The bottom mirror of the summing stage gives about half the noise
        power and has no headroom for a larger Vdsat. Scaling the pair
        currents and the Miller capacitors by 1.5 gave 280 uV at 0.99 mW on
@@ -709,7 +715,7 @@ Two further cases were found at crossings of the specification's ranges
 outside the three sign-off corners (``make crossings``, extracted core):
 INL of 1.24 mV at fast process,
 1.62 V and 125 C with low resistors and capacitors, and a phase margin of
-43.0 degrees with the sampling load at slow process, 1.62 V and -40 C with
+40.9 degrees with the sampling load at slow process, 1.62 V and -40 C with
 low resistors and capacitors. Neither is mended. The INL comes from the N
 tail running in triode at 1.62 V, and the lost margin from the poles of
 the bottom mirror at VIN = 1.4 V, and the changes to the Miller network

@@ -215,9 +215,14 @@ spec rows of signoff/dhatu.toml took 1465 s and its two planted faults
 21 s. The mismatch run of the inl bench takes most of it: each of its 30
 samples runs a trim search and a DC sweep of the whole circuit, and each
 has taken about three CPU-minutes since the wake timer's cells joined the
-netlist, against the 33 s of the table above. The disabled bench clocks only EN's fall and its last 4 us,
-because a 20 MHz clock over its whole 80 us record took 26 minutes of wall
-time on its own.
+netlist, against the 33 s of the table above. The disabled bench clocks
+only EN's fall and its last 4 us, because a 20 MHz clock over its whole
+80 us record took 26 minutes of wall time on its own.
+
+With the logic's sleep bench and the LVT sampling gate (section 6, R3),
+.ci/run on a clean clone took 1707 s (28 min 28 s) of wall time and 214
+CPU-minutes on 8 cores, of which the spec rows of signoff/dhatu.toml took
+1617 s.
 
 3. Review of the summing-stage change
 -------------------------------------
@@ -339,8 +344,9 @@ the response says otherwise.
 The shortest bench of each block was run once, outside CI, at four
 crossings of the specification's ranges with ``make crossings``, which runs
 ``signoff sim benches/crossings.toml BENCH --corner C`` for each bench and
-corner, with the drawn core extracted. The whole run took 9 min 43 s of
-wall time on 8 cores. The crossings are listed below.
+corner, with the drawn core extracted. The whole run took 34 min 30 s of
+wall time on 8 cores, three model bench runs sharing them for its first
+4 minutes (9 min 43 s with the earlier sampling gate). The crossings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +377,9 @@ wall time on 8 cores. The crossings are listed below.
      - 125
      - high
 
-Each figure below is the worst over the bench's input levels.
+Each figure below is the worst over the bench's input levels, from the
+run made after the sampling gate of the bench load was changed to LVT
+devices (section 6, R3).
 
 .. list-table::
    :header-rows: 1
@@ -383,39 +391,39 @@ Each figure below is the worst over the bench's input levels.
      - fast_rc_high
    * - startup (at most 12 us)
      - 9.79
-     - 9.69
-     - 11.39
-     - 9.51
+     - 9.68
+     - 11.38
+     - 9.53
    * - settle (at most 0.59 mV)
-     - 2.08
-     - 0.183
-     - 0.648
+     - 1.81
+     - 0.176
+     - 0.801
      - 0.208
    * - ugf_spread (at most 25 %)
-     - 57.8
-     - 50.7
-     - 60.0
-     - 30.1
+     - 73.4
+     - 52.6
+     - 79.9
+     - 30.8
    * - stability_sample (at least 45 deg)
-     - 48.9
-     - 52.9
-     - 43.0
-     - 59.4
+     - 47.1
+     - 45.6
+     - 40.9
+     - 58.1
    * - stability_tester (at least 45 deg)
-     - 67.3
-     - 74.2
-     - 63.3
-     - 74.1
+     - 66.5
+     - 72.2
+     - 62.4
+     - 73.5
    * - testbus (at most 0.5 mV)
      - 0.269
      - 0.249
      - 0.240
      - 0.287
    * - disabled (at most 2 uA)
-     - 0.0014
-     - 1.27
-     - 0.0014
-     - 1.45
+     - 0.0016
+     - 1.31
+     - 0.0016
+     - 1.51
    * - inl, 27 C code (at most 0.59 mV)
      - 0.201
      - 1.24
@@ -437,15 +445,17 @@ failure log keeps their analysis and attempts.
   pair at 1.5 times, gave 0.654 mV on the schematic and was not kept.
   Meeting the row takes a tail that stays in saturation at 1.62 V and a
   fold-source copy taken from the tail's own current. Not mended.
-- stability_sample at slow_rc_low is 43.0 degrees at 1.4 V. Added
+- stability_sample at slow_rc_low is 40.9 degrees at 1.4 V (43.0 degrees
+  with the earlier sampling gate, whose resistance hid part of the 2 pF
+  from the loop). fast_hot_low keeps 45.6 degrees at 0.8 V. Added
   capacitance on one net at a time places the lag in the path from DN2
   through the bottom mirror into GN, whose poles sit lowest at 1.4 V,
   where the mirror carries the branch current alone, while low MIM
   capacitance lifts the crossover towards them. Seven changes to the
-  Miller capacitors and nulling resistors (entry 21) reached 45.3 to
-  47.3 degrees there, but every one whose model bench was run lost the
-  model_settle row at tt or ss_cold, which is met at the specification's
-  corners. Not mended.
+  Miller capacitors and nulling resistors (entry 21, all with the earlier
+  sampling gate) reached 45.3 to 47.3 degrees there, but every one whose
+  model bench was run lost the model_settle row at tt or ss_cold, which is
+  met at the specification's corners. Not mended.
 
 Both stand in the pending list under ``crossings``.
 

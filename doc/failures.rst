@@ -874,3 +874,57 @@ It was not kept either. The stage stands as before, with the falling
 boost into GN alone. The rising edge needs the drawn core's recovery after
 a boosted slew to be understood first, and the model then needs an element
 for it.
+
+24. Sampling gate open near mid-range
+-------------------------------------
+
+The sampling switch of the bench load (benches/loads.spice) was a
+transmission gate of regular-threshold devices. A DC probe of its
+on-resistance (a scratch deck run with ``signoff sim`` outside CI) gave
+89 kohm at 0.9 V and 13 kohm at 1.0 V at ss_cold, and 1.1 kohm at 1.0 V at
+tt, against the 400 ohm its comment claimed. At 1.62 V and -40 C neither
+device has enough overdrive near mid-range. A step from 1.4 to 1.0 V left
+3.2 mV on the capacitor at 100 ns while VOUT had settled, and on every
+full-scale step the capacitor lagged VOUT while it crossed mid-range. The
+gate now uses LVT devices at twice the width (NMOS 20/0.15, PMOS 40/0.35),
+at most 583 ohm over 0.2 to 1.4 V at every corner.
+
+With the new gate the whole configuration was run again
+(``signoff run signoff/dhatu.toml`` from .ci/run, drawn core). The 2 pF
+now loads VOUT more directly near mid-range, and the figures moved as
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Earlier gate
+     - LVT gate
+   * - function, ss_cold
+     - 0.661 mV (missed)
+     - 0.379 mV (met)
+   * - function, tt
+     - 0.160 mV
+     - 0.419 mV
+   * - settle, tt and ss_cold
+     - 0.284 and 7.45 mV
+     - 0.312 and 7.48 mV
+   * - stability_sample, worst
+     - 50.6 deg (ff_hot)
+     - 48.2 deg (ff_hot, 0.8 V)
+   * - ugf_spread, ss_cold
+     - 57.7 %
+     - 69.7 %
+   * - noise at VOUT, tt
+     - 352 uV
+     - 369 uV
+   * - model_settle, tt, ss_cold and ff_hot
+     - 12.1, 13.8 and 0.5 %
+     - 10.4, 12.5 and 4.4 %
+
+The model bench stalled on its first run with the new gate. The model's
+wake transient from VDD at ss_cold crept on for more than 9 minutes under
+trapezoidal integration with the bench's ngspice settings, and finished in
+a second with Gear. The model's circuits now integrate with Gear, and the
+transistors' circuits keep the default (their rising step at tt settled in
+84.807 ns either way).

@@ -98,33 +98,33 @@ come from Icarus and the OpenROAD flow.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| settle | at most 0.59 mV | 0.284 mV | 7.45 mV, ss_cold | missed at ss_cold, pending |
-| function_tt | at most 0.59 mV | 0.160 mV | | met |
-| function | at most 0.59 mV | 0.160 mV | 0.661 mV, ss_cold | missed at ss_cold, pending |
+| settle | at most 0.59 mV | 0.312 mV | 7.48 mV, ss_cold | missed at ss_cold, pending |
+| function_tt | at most 0.59 mV | 0.419 mV | | met |
+| function | at most 0.59 mV | 0.419 mV | 0.419 mV, tt | met |
 | wake | at most 0.59 mV | 0.031 mV (vin 0.2 V) | 0.033 mV, ff_hot | met |
 | inl | at most 0.59 mV | 0.242 mV | 0.429 mV, ff_hot | met |
 | inl_mismatch | at most 0.59 mV | 1.63 mV (sample 26) | | 7 of 30 samples over, pending |
-| ugf_spread | at most 25 % | 38.5 % | 57.7 %, ss_cold | missed, pending |
-| power | at most 0.9 mW | 0.836 mW (vin 1.4 V, CLK at 100 MHz) | | met |
+| ugf_spread | at most 25 % | 37.0 % | 69.7 %, ss_cold | missed, pending |
+| power | at most 0.9 mW | 0.837 mW (vin 1.4 V, CLK at 100 MHz) | | met |
 | disabled | at most 2 uA | (held at ff_hot only) | 1.51 uA, ff_hot, CLK at 20 MHz | met |
 | testbus | at most 0.5 mV | 0.276 mV | 0.296 mV, ss_cold | met |
-| stability_sample | at least 45 deg | 51.9 deg (vin 1.4 V) | 50.6 deg, ff_hot | met |
-| stability_tester | at least 45 deg | 69.9 deg (vin 1.4 V) | 69.4 deg, ff_hot | met |
+| stability_sample | at least 45 deg | 50.2 deg (vin 1.4 V) | 48.2 deg, ff_hot (vin 0.8 V) | met |
+| stability_tester | at least 45 deg | 69.1 deg (vin 1.4 V) | 68.6 deg, ff_hot | met |
 | startup | at most 12 us | 9.69 us | 9.77 us, ss_cold | met |
-| model_settle | at most 15 % | 12.1 % | 13.8 %, ss_cold | met |
+| model_settle | at most 15 % | 10.4 % | 12.5 %, ss_cold | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations | 0 | 0 | | met |
 | flow_setup | at least 0 ns | 5.13 ns (slow and fast, 5% derate) | | met |
 | flow_hold | at least 0 ns | 0.114 ns (slow and fast, 5% derate) | | met |
-| noise_allocation | at most 195 uV | 352 uV | 465 uV, ff_hot | missed, pending |
+| noise_allocation | at most 195 uV | 369 uV | 479 uV, ff_hot | missed, pending |
 | replica_ratio | 47.5 to 52.5 | 50.0 | 49.2, ff_hot | met |
 | replica_gate | at most 3000 ohm | 370 ohm | 1336 ohm, ss_cold | met |
 | testbus_well | at most 300 mV | 85 mV | 89 mV, ss_cold | met |
 | ctrl_sleep | at most 0.5 uA | 0.0008 uA | 0.064 uA, ff_hot | met |
 | offset_n_sigma (stretch) | at most 2 mV | 1.89 mV | | met |
 | offset_p_sigma (stretch) | at most 2 mV | 2.89 mV | | missed |
-| noise (stretch) | at most 100 uV | 352 uV | | missed |
+| noise (stretch) | at most 100 uV | 369 uV | | missed |
 
 The mismatch samples drew differently once the timer's cells joined the
 netlist, so inl_mismatch and the offset sigmas moved from the run before
@@ -207,14 +207,16 @@ The fitted model and the transistors then run the settle bench's stimulus,
 and the figure is the difference of their settling times to 0.59 mV, taken
 on the slower step as the settle bench does. Each step is printed as well,
 and so is the wake from EN to 0.59 mV at 0.8 V, which no row judges. The
-results below come from `signoff sim signoff/dhatu.toml model --corner C`
-at each corner, with times in ns.
+results below come from the model bench in `signoff run
+signoff/dhatu.toml` at each corner, with times in ns. The model's circuits
+integrate with Gear, because trapezoidal steps stalled on its wake at
+ss_cold.
 
 | Corner | Settling, transistors | Settling, model | settle_error_pct | Falling step, transistors | Falling step, model | Wake, transistors | Wake, model |
 |---|---|---|---|---|---|---|---|
-| tt | 85.8 | 75.4 | 12.1 | 76.4 | 53.6 | 107 | 71 |
-| ss_cold | 132.2 | 113.9 | 13.8 | 127.4 | 93.4 | 276 | 305 |
-| ff_hot | 65.7 | 66.1 | 0.5 | 65.7 | 38.7 | 139 | 60 |
+| tt | 84.8 | 76.0 | 10.4 | 76.4 | 60.7 | 107 | 70 |
+| ss_cold | 129.2 | 113.0 | 12.5 | 127.2 | 95.3 | 189 | 100 |
+| ff_hot | 65.5 | 68.4 | 4.4 | 65.5 | 44.7 | 139 | 62 |
 
 The model settles the falling step much sooner than the transistors. After
 slewing down, the transistors recover with a bump of about 23 mV at tt,
@@ -237,13 +239,14 @@ are listed below.
 | Record | Figure |
 |---|---|
 | fine INL, code 34 | 0.158 mV |
-| SFDR at 493 kHz | 48.6 dB (ideal quantiser alone: 76.8 dB) |
+| SFDR at 493 kHz | 50.9 dB (ideal quantiser alone: 76.8 dB) |
 
-The largest spur is the second harmonic. With 11 cycles instead of 101
-(a single run outside the records) it falls by 18.6 dB, close to the
-ratio of the tone frequencies, so it comes from a delay that changes with
-the input level rather than from the static curve. This follows the
-crossover frequency, which falls from 46 MHz at 0.2 V to 29 MHz at 1.4 V.
+The largest spur is the second harmonic. With 11 cycles instead of 101 (a
+single run outside the records, with the earlier sampling gate) it falls
+by 18.6 dB, close to the ratio of the tone frequencies, so it comes from a
+delay that changes with the input level rather than from the static curve.
+This follows the crossover frequency, which falls from 46 MHz at 0.2 V to
+29 MHz at 1.4 V.
 
 ## INL over temperature
 
