@@ -220,9 +220,9 @@ only EN's fall and its last 4 us, because a 20 MHz clock over its whole
 80 us record took 26 minutes of wall time on its own.
 
 With the logic's sleep bench and the LVT sampling gate (section 6, R3),
-.ci/run on a clean clone took 1707 s (28 min 28 s) of wall time and 214
+.ci/run on a clean clone took 1658 s (27 min 38 s) of wall time and 204
 CPU-minutes on 8 cores, of which the spec rows of signoff/dhatu.toml took
-1617 s.
+1559 s.
 
 3. Review of the summing-stage change
 -------------------------------------
