@@ -11,8 +11,8 @@
 xdrv1 PHI  VSS VSS VDD VDD PHIB sky130_fd_sc_hd__inv_4
 xdrv2 PHIB VSS VSS VDD VDD PHIN sky130_fd_sc_hd__inv_4
 * LVT devices because a regular-threshold gate is open near 0.9 V at
-* 1.62 V and -40 C (89 kohm there). These stay under 600 ohm over 0.2 to
-* 1.4 V at every corner, about 1 ns with the 2 pF.
+* 1.62 V and -40 C (89 kohm there). These stay under 640 ohm over 0.2 to
+* 1.4 V at every corner (sampler_ron bench), 1.3 ns with the 2 pF.
 xsn   IN PHIN CS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 xsp   IN PHIB CS VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 xcs   CS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=33  $ 2.00 pF

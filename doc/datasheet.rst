@@ -123,9 +123,10 @@ resistor and capacitor corners.
      - low
 
 The load is the ADC's sampling switch (a transmission gate of kit LVT
-devices, at most 583 ohm over 0.2 to 1.4 V at every corner) and a 2 pF MIM
+devices, at most 635 ohm over 0.2 to 1.4 V at every corner, from the
+sampler_ron bench) and a 2 pF MIM
 capacitor. A gate of regular-threshold devices would be open near 0.9 V at
-1.62 V and -40 C (89 kohm there), so the ADC must use LVT devices or a
+1.62 V and -40 C (89 kohm there, failure log), so the ADC must use LVT devices or a
 bootstrapped switch. In test mode the tester adds 10 Mohm and 50 pF on
 TBV and holds TBI at 0.9 V.
 

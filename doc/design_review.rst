@@ -564,8 +564,9 @@ action beyond that.
        before the change, and no row steps to mid-range.
      - major
      - Fixed in benches/loads.spice: LVT devices at twice the width, at
-       most 583 ohm over 0.2 to 1.4 V at every corner (DC probe, outside
-       CI). The settle row keeps the specification's full-scale step.
+       most 635 ohm over 0.2 to 1.4 V at every corner (sampler_ron bench,
+       5 mV steps). The settle row keeps the specification's full-scale
+       step.
    * - R4
      - In sleep at ff_hot the falling boost's detector xsd1 still passes
        about 0.12 uA from DP1, which holds SW 0.1 V below VDD, so xsd5

@@ -882,12 +882,13 @@ The sampling switch of the bench load (benches/loads.spice) was a
 transmission gate of regular-threshold devices. A DC probe of its
 on-resistance (a scratch deck run with ``signoff sim`` outside CI) gave
 89 kohm at 0.9 V and 13 kohm at 1.0 V at ss_cold, and 1.1 kohm at 1.0 V at
-tt, against the 400 ohm its comment claimed. At 1.62 V and -40 C neither
-device has enough overdrive near mid-range. A step from 1.4 to 1.0 V left
-3.2 mV on the capacitor at 100 ns while VOUT had settled, and on every
-full-scale step the capacitor lagged VOUT while it crossed mid-range. The
-gate now uses LVT devices at twice the width (NMOS 20/0.15, PMOS 40/0.35),
-at most 583 ohm over 0.2 to 1.4 V at every corner.
+tt, in 0.1 V steps, against the 400 ohm its comment claimed. At 1.62 V and
+-40 C neither device has enough overdrive near mid-range. A step from 1.4
+to 1.0 V left 3.2 mV on the capacitor at 100 ns while VOUT had settled (a
+scratch copy of the settle deck). The gate now uses LVT devices at twice
+the width (NMOS 20/0.15, PMOS 40/0.35), at most 635 ohm over 0.2 to 1.4 V
+at every corner (``signoff sim signoff/dhatu.toml sampler_ron --corner C``,
+5 mV steps; 196 ohm at worst at tt and 141 ohm at ff_hot).
 
 With the new gate the whole configuration was run again
 (``signoff run signoff/dhatu.toml`` from .ci/run, drawn core). The 2 pF
