@@ -6,7 +6,8 @@
 * fn (share of the N replica on VRN) and fp (share of the P replica on VRP)
 * set the tails:
 *   N tail = IT (1 - 1.2 fn + 2.5 fp)     P tail = IT (1 - 1.2 fp + 2.5 fn)     IT = 20 uA
-* NT draws half the N tail, so the summing stage can fold it away.
+* NT draws a quarter of the N tail and PT sources a quarter of the P tail,
+* so the summing stage can fold the tail currents away from its loads.
 *
 * Each switch diode carries a keep-alive of half a unit on top of its share,
 * so its current stays between 5 and 15 uA and its mirrors, at L = 0.5,
@@ -24,7 +25,7 @@
 * The 2.5x step (not 3x) keeps gm flat with the pairs in moderate inversion,
 * where gm grows faster than the square root of the current.
 
-.subckt input_pairs VDD VSS INP INN NB PB VRN VRP TA TB NT DN1 DN2 DP1 DP2
+.subckt input_pairs VDD VSS INP INN NB PB VRN VRP TA TB NT PT DN1 DN2 DP1 DP2
 
 * ------------------------------------------------------------------------------
 * NMOS pair, body on its own common source (deep n-well)
@@ -79,12 +80,16 @@ xfpk2 FPK PB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=2   nf=1 ad=2.32  as=
 xfpd  FPD FPD VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ 5 to 15 uA, L = 0.5 for a fast gate line
 
 * ------------------------------------------------------------------------------
-* Tail copy for the fold sources
+* Tail copies for the fold-away devices
 * ------------------------------------------------------------------------------
-* Half of xtn, xbn and xsn, so NT follows the N tail through its cut-off too.
-xnt0  NT  NB  VSS VSS sky130_fd_pr__nfet_01v8     w=1.4  l=2   nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ 3.5 uA
-xnt1  NT  FPD VSS VSS sky130_fd_pr__nfet_01v8     w=2.5  l=0.5 nf=2 ad=0.362 as=0.725 pd=3.08 ps=6.16  $ 2.5x of fp diode
-xnt2  NT  FND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6  l=0.5 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 1.2x of fn diode, one xsn finger
+* A quarter of each tail's three parts, so NT and PT follow their tails
+* through cut-off too.
+xnt0  NT   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.7   l=2    nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ quarter of xtn
+xnt1  NT   FPD  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1.25  l=0.5  nf=1 ad=0.362 as=0.362 pd=3.08 ps=3.08  $ quarter of xbn, one finger
+xnt2  NT   FND  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.8   l=0.5  nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ quarter of xsn
+xpt0  PT   PB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.4   l=2    nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ quarter of xtp
+xpt1  PT   FND  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.75  l=0.5  nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08  $ quarter of xbp
+xpt2  PT   FPD  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.6   l=0.5  nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ quarter of xsp
 
 * ------------------------------------------------------------------------------
 * Switch reference decoupling

@@ -83,10 +83,10 @@ xreplica   IREP     GP       VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5
 * Each control device is split into two equal devices in series, so that two
 * off LVT devices sit between GP and GN when both are pulled to the rails while
 * disabled. The translinear stacks use the same series pairs to stay matched.
-xpctrla    PSPLIT   PCTRL    GP       GP       sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1  $ weak inversion at 5 uA, own well
-xpctrlb    GN       PCTRL    PSPLIT   GP       sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1
-xnctrla    NSPLIT   NCTRL    GN       VSS      sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 nf=1  $ weak inversion at 5 uA
-xnctrlb    GP       NCTRL    NSPLIT   VSS      sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 nf=1
+xpctrla    PSPLIT   PCTRL    GP       GP       sky130_fd_pr__pfet_01v8_lvt w=32  l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58 nf=1  $ weak inversion at 16 uA, own well
+xpctrlb    GN       PCTRL    PSPLIT   GP       sky130_fd_pr__pfet_01v8_lvt w=32  l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58 nf=1
+xnctrla    NSPLIT   NCTRL    GN       VSS      sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 nf=1  $ weak inversion at 16 uA
+xnctrlb    GP       NCTRL    NSPLIT   VSS      sky130_fd_pr__nfet_01v8_lvt w=16  l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58 nf=1
 
 * ------------------------------------------------------------------------------
 * PMOS translinear stack
@@ -98,20 +98,16 @@ xpstack04  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5
 xpstack05  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack06  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack07  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
-xpbias1a   PBIASMID PCTRL    PSTACK   PSTACK   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1  $ two xpctrl pairs at 10 uA, own well
+xpbias1a   PBIASMID PCTRL    PSTACK   PSTACK   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1  $ one xpctrl pair at 10 uA, own well
 xpbias1b   PCTRL    PCTRL    PBIASMID PSTACK   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1
-xpbias2a   PBIASMID PCTRL    PSTACK   PSTACK   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1
-xpbias2b   PCTRL    PCTRL    PBIASMID PSTACK   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1
 xpsink     PCTRL    NB       VSS      VSS      sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1  $ 10 uA unit sink
 
 * ------------------------------------------------------------------------------
 * NMOS translinear stack
 * ------------------------------------------------------------------------------
 xnstack    NSTACK   NSTACK   VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=3   l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58  nf=1  $ one xnout finger, 1:10
-xnbias1a   NBIASMID NCTRL    NSTACK   VSS      sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 nf=1  $ two xnctrl pairs at 10 uA
+xnbias1a   NBIASMID NCTRL    NSTACK   VSS      sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 nf=1  $ one xnctrl pair at 10 uA
 xnbias1b   NCTRL    NCTRL    NBIASMID VSS      sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 nf=1
-xnbias2a   NBIASMID NCTRL    NSTACK   VSS      sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 nf=1
-xnbias2b   NCTRL    NCTRL    NBIASMID VSS      sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 nf=1
 xnsource   NCTRL    PB       VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=8   l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ 10 uA unit source
 
 * ------------------------------------------------------------------------------
