@@ -91,13 +91,14 @@ xnctrlb    GP       NCTRL    NSPLIT   VSS      sky130_fd_pr__nfet_01v8_lvt w=16 
 * ------------------------------------------------------------------------------
 * PMOS translinear stack
 * ------------------------------------------------------------------------------
-xpstack01  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1  $ 7 xpout fingers at 10 uA
+xpstack01  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1  $ 8 xpout fingers at 10 uA
 xpstack02  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack03  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack04  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack05  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack06  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack07  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
+xpstack08  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpbias1a   PBIASMID PCTRL    PSTACK   PSTACK   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1  $ one xpctrl pair at 10 uA, own well
 xpbias1b   PCTRL    PCTRL    PBIASMID PSTACK   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1
 xpsink     PCTRL    NB       VSS      VSS      sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1  $ 10 uA unit sink
@@ -109,6 +110,12 @@ xnstack    NSTACK   NSTACK   VSS      VSS      sky130_fd_pr__nfet_01v8_lvt w=3  
 xnbias1a   NBIASMID NCTRL    NSTACK   VSS      sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 nf=1  $ one xnctrl pair at 10 uA
 xnbias1b   NCTRL    NCTRL    NBIASMID VSS      sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 nf=1
 xnsource   NCTRL    PB       VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=8   l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ 10 uA unit source
+
+* Control-line bypass
+* Each translinear stack's noise reaches both output gates, so its line is
+* held to its rail by a MIM capacitor above a few MHz.
+xbpp       PCTRL    VDD               sky130_fd_pr__cap_mim_m3_1  w=30  l=33     $ 2 pF
+xbpn       NCTRL    VSS               sky130_fd_pr__cap_mim_m3_1  w=30  l=33     $ 2 pF
 
 * ------------------------------------------------------------------------------
 * Miller compensation

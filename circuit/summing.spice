@@ -58,11 +58,19 @@ xbip  BI  PD   VSS  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.5 nf=1 ad=0.29 as=
 * ------------------------------------------------------------------------------
 xbci  BI   NC   DP2  VSS  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.5  nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xbco  GN   NC   DP1  VSS  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.5  nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xbsi  DP2  BI   VSS  VSS  sky130_fd_pr__nfet_01v8     w=24    l=1.5  nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ 32 uA
-xbso  DP1  BI   VSS  VSS  sky130_fd_pr__nfet_01v8     w=24    l=1.5  nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xgd   PT   PT   VSS  VSS  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ half a fold-away device
-xga1  DP1  PT   VSS  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half the P tail
-xga2  DP2  PT   VSS  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74
+xbsi  DP2  BI   SBI  VSS  sky130_fd_pr__nfet_01v8     w=24    l=1.5  nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ 32 uA
+xbso  DP1  BI   SBO  VSS  sky130_fd_pr__nfet_01v8     w=24    l=1.5  nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xgd   PT   PT   SGD  VSS  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ half a fold-away device
+xga1  DP1  PT   SG1  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half the P tail
+xga2  DP2  PT   SG2  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74
+
+* Degeneration, 0.15 V at the branch current and at the largest fold-away
+* current, so the loads' noise and mismatch fall without leaving saturation
+xrbi  SBI  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=14.7   $ 5 kohm
+xrbo  SBO  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=14.7
+xrgd  SGD  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=14.7   $ 5 kohm, twice xrg1 at half the current
+xrg1  SG1  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=7.2    $ 2.5 kohm
+xrg2  SG2  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=7.2
 
 * ==============================================================================
 * Crossover trim
