@@ -112,10 +112,10 @@ xnbias1b   NCTRL    NCTRL    NBIASMID VSS      sky130_fd_pr__nfet_01v8_lvt w=10 
 xnsource   NCTRL    PB       VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=8   l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=1  $ 10 uA unit source
 
 * Control-line bypass
-* Each translinear stack's noise reaches both output gates, so its line is
-* held to its rail by a MIM capacitor above a few MHz.
+* The PMOS stack's noise reaches both output gates, so PCTRL is held to VDD
+* above a few MHz. The same capacitor on NCTRL cost 4 degrees of phase
+* margin at ff_hot and is left out.
 xbpp       PCTRL    VDD               sky130_fd_pr__cap_mim_m3_1  w=30  l=33     $ 2 pF
-xbpn       NCTRL    VSS               sky130_fd_pr__cap_mim_m3_1  w=30  l=33     $ 2 pF
 
 * ------------------------------------------------------------------------------
 * Miller compensation
