@@ -99,6 +99,7 @@ xpstack05  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5
 xpstack06  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack07  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack08  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
+xpstack09  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpbias1a   PBIASMID PCTRL    PSTACK   PSTACK   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1  $ one xpctrl pair at 10 uA, own well
 xpbias1b   PCTRL    PCTRL    PBIASMID PSTACK   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58 nf=1
 xpsink     PCTRL    NB       VSS      VSS      sky130_fd_pr__nfet_01v8     w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  nf=1  $ 10 uA unit sink

@@ -15,20 +15,26 @@
 * The branch current is also the slew current of each output gate, so it is
 * taken from the trim reference, which holds within 10 % over the corners,
 * and not from the tails' reference.
-xbrc  BRN  TREF VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=4    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ four trim units, 4 uA
-xbrd  BRN  BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbrs  PF   BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4     l=2    nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 8 uA
-xpfd  PF   PF   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=1    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ fold-source density
+xbrc  BRN  TREF VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two trim units, 2 uA
+xbrd  BRN  BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbrs  PF   BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 uA
+xpfd  PF   PF   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fold-source density
 xpfp  PF   PD_B VDD  VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Top fold sources and fold-away devices
 * ------------------------------------------------------------------------------
-xfi1  DN2  PF   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32    l=1    nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ 32 uA
-xfo1  DN1  PF   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32    l=1    nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xfi1  DN2  PF   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=27    l=1    nf=4 ad=3.92 as=5.87 pd=28.16 ps=42.24  $ 27 uA
+xfo1  DN1  PF   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=27    l=1    nf=4 ad=3.92 as=5.87 pd=28.16 ps=42.24
 xtd   NT   NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half a fold-away device
 xfa1  DN1  NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9  $ half the N tail
 xfa2  DN2  NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9
+* Keep-alive
+* Each tail copy line keeps a quarter unit when its tail is off, so a step
+* moves NT or PT by about 0.1 V and not the 0.4 V that left DN1 without its
+* fold-away current for 50 ns at ss_cold. The fold-away devices return twice
+* the keep-alive to each fold node, which the fold sources give up.
+xnk   NT   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keep-alive, quarter unit
 
 * ------------------------------------------------------------------------------
 * Top cascodes
@@ -63,6 +69,7 @@ xbso  DP1  BI   SBO  VSS  sky130_fd_pr__nfet_01v8     w=12    l=1.5  nf=4 ad=1.7
 xgd   PT   PT   SGD  VSS  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ half a fold-away device
 xga1  DP1  PT   SG1  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half the P tail
 xga2  DP2  PT   SG2  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74
+xpk   PT   PB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keep-alive, quarter unit
 
 * Degeneration, 0.15 V at the branch current and at the largest fold-away
 * current, so the loads' noise and mismatch fall without leaving saturation
