@@ -22,12 +22,12 @@ TOP = "core"
 # with the order swapped between them, and "chain" lines them up in order.
 PLACEMENT = """
 # row          takes            groups
-nmos           n-rail           centroid xfpd xbn xsp xnt1 | chain xtn xnt0 xrnt xtu xfnk1 xfnk2
+nmos           n-rail           centroid xfpd xbn xsp xnt1 xpt2 | chain xtn xnt0 xrnt xfnk1 xfnk2
 isolated       n-well,p-well    centroid xrn1 xrn2 | chain xcp | centroid xrp1 xrp2 | chain xcn
-mirror         -                chain xsr1 | chain xsr2 xsd1 | chain xsr3 xsd2 xsd3 | chain xsd4 xsd5 | centroid xbci xbco | centroid xbsi xbso
+mirror         -                centroid xgd xga1 xga2 | centroid xbci xbco | centroid xbsi xbso
 pairs          -                quad xmn1 xmn2 | quad xci xco | quad xmp1 xmp2 xrt1 xrt2
-fold           -                centroid xtd xfi1 xfo1
-pmos           p-rail           centroid xfnd xbp xsn xnt2 | chain xtp xrpt xfpk1 xfpk2
+fold           -                centroid xtd xfa1 xfa2 | centroid xpfd xfi1 xfo1
+pmos           p-rail           centroid xfnd xbp xsn xnt2 xpt1 | chain xtp xpt0 xrpt xfpk1 xfpk2
 trim_switch    -                chain xi0n xi1n xi2n xi3n xi4n xi5n | chain xi0p xi1p xi2p xi3p xi4p xi5p xa0s xb0s xa1s xb1s xa2s xb2s xa3s xb3s xa4s xb4s xa5s xb5s
 trim_high      -                centroid xa5 xb5 xa4 xb4
 trim_low       res              centroid xa3 xb3 xa2 xb2 xa1 xb1 xa0 xb0 | chain xra xrb
@@ -36,7 +36,7 @@ trim_low       res              centroid xa3 xb3 xa2 xb2 xa1 xb1 xa0 xb0 | chain
 # Nets that take the track lines nearest their rows, in this order: the fold,
 # mirror, output, slew boost and trim nodes, whose capacitance costs phase
 # margin and settling.
-FIRST = ("xsum_BI", "DP1", "DP2", "DN1", "DN2", "GN", "GP", "xsum_SZ", "xsum_SW", "xsum_SBG", "TA", "TB")
+FIRST = ("xsum_BI", "DP1", "DP2", "DN1", "DN2", "GN", "GP", "TA", "TB")
 
 # ------------------------------------------------------------------------------
 # Kit layers

@@ -54,7 +54,8 @@ def test_every_device_placed_once(tmp_path):
     placed = [name for island in islands for name in island]
     assert len(placed) == len(set(placed))
     assert set(placed) == netlist_devices()
-    for pair in ("xmn1 xmn2", "xmp1 xmp2 xrt1 xrt2", "xtd xfi1 xfo1", "xbsi xbso", "xci xco", "xbci xbco"):
+    for pair in ("xmn1 xmn2", "xmp1 xmp2 xrt1 xrt2", "xpfd xfi1 xfo1", "xtd xfa1 xfa2", "xgd xga1 xga2",
+                 "xbsi xbso", "xci xco", "xbci xbco"):
         assert set(pair.split()) in islands
 
 
