@@ -663,6 +663,26 @@ DRC (the kit's KLayout deck and Magic) and LVS (Magic and Netgen), and its
 capacitance-only extraction replaces the schematic in every whole-circuit
 bench.
 
+Each matched group from the P pair to the fold-away sources has a row of its
+own, centred on the core, so the fold and mirror nets climb through
+neighbouring rows on one short trunk each. Their drain and source columns
+are joined by a met2 line over the strip itself. The wire capacitance of
+these nets is listed below, summed over every capacitor on the net in the
+extracted netlist of ``signoff run signoff/core.toml`` (device junctions
+are not in it).
+
+=====  ============  ==========================================
+Net    Wire (fF)     Largest part
+=====  ============  ==========================================
+DN1    42.4          10.1 fF to VDD (the fold devices' n-well)
+DN2    43.7          9.1 fF to VDD
+DP1    28.4          5.5 fF to DP2
+DP2    29.2          5.5 fF to DP1
+BI     35.4          7.8 fF to VSS
+GP     15.9          5.7 fF to PCS
+GN     2.4           0.9 fF to DP1
+=====  ============  ==========================================
+
 .. image:: plots/core_layout.png
    :width: 600
 

@@ -20,23 +20,37 @@ TOP = "core"
 # shared diffusion, split by "|": "centroid" interleaves its devices about the
 # island's middle with a dummy at each end, "quad" does the same in two strips
 # with the order swapped between them, and "chain" lines them up in order.
+#
+# The rows from ppair to fold each hold one matched group, centred on the
+# core, so the mirror nets (ppair to cascode) and the fold nets (cascode to
+# fold) each run one short trunk through neighbouring rows.
 PLACEMENT = """
 # row          takes            groups
 nmos           n-rail           centroid xfpd xbn xsp xnt1 xpt2 | chain xtn xnt0 xrnt xfnk1 xfnk2
 isolated       n-well,p-well    centroid xrn1 xrn2 | chain xcp | centroid xrp1 xrp2 | chain xcn
-mirror         -                centroid xgd xga1 xga2 | centroid xbci xbco | centroid xbsi xbso
-pairs          -                quad xmn1 xmn2 | quad xci xco | quad xmp1 xmp2 xrt1 xrt2
-fold           -                centroid xtd xfa1 xfa2 | centroid xpfd xfi1 xfo1
+degeneration   -                chain xrgd xrg1 xrg2 xrbi xrbo
+ppair          -                quad xmp1 xmp2 xrt1 xrt2
+foldaway_n     -                centroid xgd xga1 xga2
+mirror         -                centroid xbsi xbso
+mirror_cascode -                chain xbip | centroid xbci xbco
+cascode        -                quad xci xco
+npair          -                quad xmn1 xmn2
+source         -                centroid xpfd xfi1 xfo1
+fold           -                centroid xtd xfa1 xfa2
 pmos           p-rail           centroid xfnd xbp xsn xnt2 xpt1 | chain xtp xpt0 xrpt xfpk1 xfpk2
 trim_switch    -                chain xi0n xi1n xi2n xi3n xi4n xi5n | chain xi0p xi1p xi2p xi3p xi4p xi5p xa0s xb0s xa1s xb1s xa2s xb2s xa3s xb3s xa4s xb4s xa5s xb5s
 trim_high      -                centroid xa5 xb5 xa4 xb4
 trim_low       res              centroid xa3 xb3 xa2 xb2 xa1 xb1 xa0 xb0 | chain xra xrb
 """
 
-# Nets that take the track lines nearest their rows, in this order: the fold,
-# mirror, output, slew boost and trim nodes, whose capacitance costs phase
-# margin and settling.
-FIRST = ("xsum_BI", "DP1", "DP2", "DN1", "DN2", "GN", "GP", "TA", "TB")
+# Fold, mirror and output nodes, whose capacitance costs phase margin and
+# settling. Their diffusion columns are joined by a met2 line over their own
+# strip instead of straps out to the tracks, and no other trunk runs beside
+# theirs.
+OVER = ("DN1", "DN2", "DP1", "DP2", "xsum_BI", "GP", "GN")
+
+# Nets that take the track lines nearest their rows, in this order
+FIRST = ("xsum_BI", "TA", "TB")
 
 # ------------------------------------------------------------------------------
 # Kit layers
@@ -72,6 +86,7 @@ VIA2        = 200
 TRACK       = 300       # met2
 TRACK_PITCH = 600
 TRACK_SPACE = 1200      # strap to strap of two nets on one track line
+SPREAD      = 1080      # lines over one strip, centre to centre
 TRUNK       = 400       # met3
 TRUNK_PITCH = 800
 TRUNK_MIN   = 1000
@@ -105,7 +120,7 @@ ROW_GAP     = 1400
 IMPLANTS    = ("nsdm", "psdm", "lvtn", "npc")
 CLOSE       = 190
 
-# res_high_po head: one 0.19 x 2.0 um contact slot, so 0.35 um wide only
+# res_high_po heads: 0.19 x 2.0 um contact slots side by side
 HEAD        = 2160
 RES_WIDTH   = 350
 RES_GAP     = 2000
@@ -175,7 +190,7 @@ def read_netlist(circuit):
     for name in ("core.spice", "input_pairs.spice", "summing.spice"):
         parts.update(read_subcircuits(circuit / name))
     top = parts[TOP]
-    devices, shorts = [], []
+    devices = []
 
     def walk(part, prefix, outer):
         for words in part["cards"]:
@@ -183,15 +198,7 @@ def read_netlist(circuit):
             nodes = [word for word in words[1:] if "=" not in word]
             params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
             if element[0].lower() == "v":
-                value = [word for word in nodes[2:] if word.lower() != "dc"] or ["?"]
-                try:
-                    zero = float(value[0]) == 0
-                except ValueError:
-                    zero = False
-                if not zero:
-                    sys.exit(f"{part['file']}: {element} is a source, which no layout can draw")
-                shorts.append([outer.get(net, prefix + net) for net in nodes[:2]])
-                continue
+                sys.exit(f"{part['file']}: {element} is a source, which no layout can draw")
             if element[0].lower() != "x":
                 sys.exit(f"{part['file']}: {element} is no kit device or subcircuit")
             model, pins = nodes[-1], [outer.get(net, prefix + net) for net in nodes[:-1]]
@@ -210,31 +217,13 @@ def read_netlist(circuit):
                 w, l = nm(params["w"]), nm(params["l"])
                 if kind != "r" and (w % nf or (w // nf) % GRID):
                     raise ValueError(f"w={params['w']} in {nf} fingers is off the {GRID} nm grid")
-                if kind == "r" and w != RES_WIDTH:
-                    raise ValueError(f"w={params['w']}: a res_high_po is drawn {RES_WIDTH / 1000} um wide only")
+                if kind == "r" and w < RES_WIDTH:
+                    raise ValueError(f"w={params['w']}: a res_high_po is {RES_WIDTH / 1000} um wide at least")
             except (KeyError, ValueError) as problem:
                 sys.exit(f"{part['file']}: {element}: {problem}")
             devices.append(Device(element, model, kind, lvt, w, l, nf, dict(zip(roles, pins))))
 
     walk(top, "", {port: port for port in top["ports"]})
-
-    # A zero-volt source is drawn as a wire between its nets. LVS still refuses
-    # it as an ideal element, so the netlist should name one net instead.
-    alias = {}
-
-    def root(net):
-        while net in alias:
-            net = alias[net]
-        return net
-
-    for a, b in shorts:
-        a, b = root(a), root(b)
-        if a != b:
-            if a in top["ports"]:
-                a, b = b, a
-            alias[a] = b
-    for device in devices:
-        device.nets = {role: root(net) for role, net in device.nets.items()}
     names = [device.name for device in devices]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
@@ -441,6 +430,7 @@ class Shapes:
         self.boxes = {key: [] for key in LAYER}
         self.straps = []
         self.labels = []
+        self.lines = []
 
     def box(self, layer, x0, y0, x1, y1):
         self.boxes[layer].append(db.Box(snap(min(x0, x1)), snap(min(y0, y1)),
@@ -457,6 +447,7 @@ class Shapes:
         for s in other.straps:
             point = move * db.Point(s.x, s.y)
             self.straps.append(Strap(s.net, point.x, point.y, s.up != flip))
+        self.lines += [(net, line.transformed(move)) for net, line in other.lines]
 
 
 def cut_column(shapes, layer, x, y0, y1, pitch):
@@ -470,9 +461,14 @@ def cut_column(shapes, layer, x, y0, y1, pitch):
     return centres
 
 
-def contact_column(shapes, x, y0, y1, net, up=False):
-    """licon, li and mcon up a diffusion or tap column, with its strap down or up."""
+def contact_column(shapes, x, y0, y1, net, up=False, pads=None):
+    """licon, li and mcon up a diffusion or tap column, with its strap down or up; an OVER net's
+    column goes to pads instead, for its line over the strip."""
     licons = cut_column(shapes, "licon", x, y0, y1, LICON_PITCH)
+    if pads is not None and net in OVER:
+        shapes.box("li", x - CUT // 2, licons[0] - CUT // 2 - 80, x + CUT // 2, licons[-1] + CUT // 2 + 80)
+        pads.setdefault(net, []).append((x, cut_column(Shapes(), "mcon", x, y0, y1, MCON_PITCH)))
+        return
     mcons = cut_column(shapes, "mcon", x, y0, y1, MCON_PITCH)
     low = min(licons[0], mcons[0]) - CUT // 2 - 80
     high = max(licons[-1], mcons[-1]) + CUT // 2 + 80
@@ -520,12 +516,12 @@ class Island:
 
 def draw_strip(fingers, x, outward):
     """Fingers from x with the diffusion at y = 0 and gate contacts above; returns the diffusions."""
-    shapes, diffusions = Shapes(), []
+    shapes, diffusions, pads = Shapes(), [], {}
     for k, run in enumerate(segments(fingers)):
         if k:
             x += BREAK
         start, width = x, run[0].device.finger
-        contact_column(shapes, x + END // 2, 0, width, run[0].ends[0], outward)
+        contact_column(shapes, x + END // 2, 0, width, run[0].ends[0], outward, pads)
         x += END
         left, joined = x - END // 2, None
         for j, finger in enumerate(run):
@@ -553,11 +549,34 @@ def draw_strip(fingers, x, outward):
             gate(shapes, x, length, width, finger.gate, tie, column)
             joined = (finger.gate, x + length // 2) if single and tie is not None else None
             x += length
-            contact_column(shapes, x + region // 2, 0, width, finger.ends[1], outward)
+            contact_column(shapes, x + region // 2, 0, width, finger.ends[1], outward, pads)
             left = x + region // 2
             x += region
         diffusions.append(db.Box(start, 0, x, width))
+    over_strip(shapes, pads)
     return shapes, diffusions
+
+
+def over_strip(shapes, pads):
+    """A met2 line across the strip for each fold or mirror net, spread apart, dropped to its columns."""
+    nets = sorted(pads, key=OVER.index)
+    taken = []
+    for i, net in enumerate(nets):
+        common = set.intersection(*(set(centres) for _, centres in pads[net]))
+        if not common:
+            sys.exit(f"{net}: its columns in one strip share no contact height")
+        low, high = min(common), max(common)
+        target = low + (high - low) * (2 * i + 1) // (2 * len(nets))
+        y = min(common, key=lambda c: (any(abs(c - t) < SPREAD for t in taken), abs(c - target)))
+        if any(abs(y - t) < SPREAD for t in taken):
+            sys.exit(f"{net}: no room for its line over the strip")
+        taken.append(y)
+        xs = [x for x, _ in pads[net]]
+        for x in xs:
+            shapes.square("mcon", x, y, CUT)
+            shapes.box("met1", x - STRAP // 2, y - 165, x + STRAP // 2, y + 165)
+            shapes.square("via", x, y, VIA)
+        shapes.lines.append((net, db.Box(min(xs), y, max(xs), y)))
 
 
 def mos_island(group):
@@ -643,16 +662,17 @@ def resistor_island(device):
     shapes.box("poly", 0, 0, total, width)
     shapes.box("polyres", HEAD - 80, 0, HEAD + body + 80, width)
     for layer in ("rpm", "psdm"):
-        shapes.box(layer, -200, middle - 635, total + 200, middle + 635)
+        shapes.box(layer, -200, min(-200, middle - 635), total + 200, max(width + 200, middle + 635))
     shapes.box("npc", -95, -95, total + 95, width + 95)
     for head, net in ((0, device.nets["a"]), (HEAD + body, device.nets["b"])):
-        shapes.box("licon", head + 80, 80, head + HEAD - 80, width - 80)
+        for y in cut_column(Shapes(), "licon", 0, 0, width, 360):
+            shapes.box("licon", head + 80, y - 95, head + HEAD - 80, y + 95)
         shapes.box("li", head, 0, head + HEAD, width)
         for i in range(3):
             shapes.square("mcon", head + 350 + i * 730, middle, CUT)
         shapes.box("met1", head, middle - CUT // 2 - 60, head + HEAD, middle + CUT // 2 + 60)
         shapes.straps.append(Strap(net, head + HEAD // 2, middle, False))
-    core = db.Box(-200, middle - 635, total + 200, middle + 635)
+    core = db.Box(-200, min(-200, middle - 635), total + 200, max(width + 200, middle + 635))
     if device.body == RAILS["n"]:
         return Island(shapes, core, core.enlarged(RES_GAP // 2, 0), "sub", device.body)
 
@@ -735,15 +755,23 @@ def row_gap(low, high):
     return OTHER_WELL if "nwell" in below | above else ROW_GAP
 
 
-def trunks(straps, widest, ports):
-    """A met3 slot for each net with tracks in more than one band, or on a port."""
-    bands = {}
-    for (_, net, _) in straps:
-        bands[net] = bands.get(net, 0) + 1
+def trunks(straps, lines, widest, ports):
+    """A met3 slot for each net in more than one band or line, or on a port."""
+    spans = {}
+    for (_, net, _), group in straps.items():
+        spans.setdefault(net, []).append((min(s.x for s in group), max(s.x for s in group)))
+    for net, line in lines:
+        spans.setdefault(net, []).append((line.left, line.right))
     slots, taken, trunk_x = widest // TRUNK_PITCH, set(), {}
-    for net in sorted((net for net in bands if bands[net] > 1 or net in ports), key=lambda net: (-bands[net], net)):
-        xs = sorted(s.x for key, group in straps.items() if key[1] == net for s in group)
-        want = min(max(1, round(xs[len(xs) // 2] / TRUNK_PITCH)), slots - 1)
+    wanted = [net for net in spans if len(spans[net]) > 1 or net in ports]
+    for net in sorted(wanted, key=lambda net: (net not in OVER, -len(spans[net]), net)):
+
+        # inside every span where they overlap, else at the middle strap
+        low, high = max(a for a, _ in spans[net]), min(b for _, b in spans[net])
+        if low > high:
+            xs = sorted(x for span in spans[net] for x in span)
+            low = high = xs[len(xs) // 2]
+        want = min(max(1, round((low + high) / 2 / TRUNK_PITCH)), slots - 1)
         for step in range(2 * slots):
             slot = want + (step + 1) // 2 * (1 if step % 2 else -1)
             if 0 < slot < slots and slot not in taken:
@@ -753,9 +781,13 @@ def trunks(straps, widest, ports):
         taken.add(slot)
         trunk_x[net] = slot * TRUNK_PITCH
 
+        # no other trunk alongside a fold or mirror trunk
+        if net in OVER:
+            taken |= {slot - 1, slot + 1}
+
     # ports that no device uses
     for net in ports:
-        if net not in trunk_x and net not in bands:
+        if net not in trunk_x:
             slot = next(k for k in range(1, slots) if k not in taken)
             taken.add(slot)
             trunk_x[net] = slot * TRUNK_PITCH
@@ -786,29 +818,30 @@ def assemble(rows, ports):
     placed = [build_row(row) for row in rows]
     widest = max(p.outline.width() for p in placed)
 
-    # straps at their final x, row-local y
-    straps = {}
+    # straps and lines at their final x, row-local y
+    straps, lines = {}, []
     for item in placed:
         item.dx = snap((widest - item.outline.width()) / 2 - item.outline.left)
         for s in item.shapes.straps:
             straps.setdefault((item.row.name, s.net, s.up), []).append(Strap(s.net, s.x + item.dx, s.y, s.up))
-    trunk_x = trunks(straps, widest, ports)
+        lines += [(net, line.moved(item.dx, 0)) for net, line in item.shapes.lines]
+    trunk_x = trunks(straps, lines, widest, ports)
 
     # track lines of each band
     for item in placed:
-        item.lines = {}
+        item.band_lines = {}
         for up in (False, True):
             spans = []
             for (row, net, side), group in straps.items():
                 if row == item.row.name and side == up:
                     xs = [s.x for s in group] + ([trunk_x[net]] if net in trunk_x else [])
                     spans.append((min(xs), max(xs), net))
-            item.lines[up] = pack(spans)
+            item.band_lines[up] = pack(spans)
 
     # rows stacked, centred on the widest
     canvas, tracks, previous, reach = Shapes(), {}, None, 0
     for item in placed:
-        depth = {up: max(item.lines[up].values(), default=0) for up in (False, True)}
+        depth = {up: max(item.band_lines[up].values(), default=0) for up in (False, True)}
         band_below = BUNDLE_GAP + depth[False] * TRACK_PITCH + TRACK // 2
         band_above = BUNDLE_GAP + depth[True] * TRACK_PITCH + TRACK // 2
         if previous is None:
@@ -819,9 +852,9 @@ def assemble(rows, ports):
         item.dy = dy = snap(dy)
         canvas.add(item.shapes, item.dx, dy)
         core = item.core.moved(item.dx, dy)
-        for net, i in item.lines[False].items():
+        for net, i in item.band_lines[False].items():
             tracks[(item.row.name, net, False)] = core.bottom - BUNDLE_GAP - i * TRACK_PITCH
-        for net, i in item.lines[True].items():
+        for net, i in item.band_lines[True].items():
             tracks[(item.row.name, net, True)] = core.top + BUNDLE_GAP + i * TRACK_PITCH
         reach = max(core.top + band_above, item.outline.top + dy)
         previous = item
@@ -829,7 +862,7 @@ def assemble(rows, ports):
 
 
 def wire(canvas, placed, tracks, trunk_x, ports):
-    """Straps to tracks, tracks to met3 trunks, trunks labelled where they are ports."""
+    """Straps to tracks, tracks and lines to met3 trunks, trunks labelled where they are ports."""
     straps = {}
     for item in placed:
         for s in item.shapes.straps:
@@ -853,6 +886,23 @@ def wire(canvas, placed, tracks, trunk_x, ports):
             else:
                 canvas.box("met1", s.x - STRAP // 2, ty - 160, s.x + STRAP // 2, s.y)
             canvas.square("via", s.x, ty, VIA)
+
+    # lines over the strips, run out to their trunks
+    drawn = []
+    for item in placed:
+        for net, line in item.shapes.lines:
+            line = line.moved(item.dx, item.dy)
+            if net in trunk_x:
+                line += db.Point(trunk_x[net], line.top)
+                canvas.square("via2", trunk_x[net], line.top, VIA2)
+                low, high = spans.get(net, (line.top, line.top))
+                spans[net] = (min(low, line.top), max(high, line.top))
+            box = db.Box(line.left - 200, line.top - TRACK // 2, line.right + 200, line.top + TRACK // 2)
+            for other, near in drawn:
+                if other != net and box.enlarged(300, 300).overlaps(near):
+                    sys.exit(f"the line of {net} runs into the line of {other} at {box.center()}")
+            drawn.append((net, box))
+            canvas.boxes["met2"].append(box)
 
     # trunks; a port that no device uses gets a stub in the middle
     middle = snap(sum(tracks.values()) / len(tracks))

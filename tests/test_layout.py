@@ -76,7 +76,8 @@ def test_new_devices_go_to_default_rows(tmp_path):
     assert rows["xnew2"] == "isolated"
 
 
-@pytest.mark.parametrize("extra", ["", "xnew TA INN VDD sky130_fd_pr__res_high_po w=0.35 l=2"])
+@pytest.mark.parametrize("extra", ["", "xnew TA INN VDD sky130_fd_pr__res_high_po w=0.35 l=2",
+                                   "xnew TA INN VSS sky130_fd_pr__res_high_po w=1 l=4"])
 def test_layout_written(tmp_path, extra):
     result = draw(circuit_copy(tmp_path, extra))
     assert result.returncode == 0, result.stderr
@@ -90,7 +91,7 @@ def test_layout_written(tmp_path, extra):
     ("xbad GP NB VDD VSS sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1", "fits no row"),
     ("xbad GP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.015 l=0.5 nf=2", "off the 5 nm grid"),
     ("xbad GP NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1", "cannot draw"),
-    ("xbad TA INN VSS sky130_fd_pr__res_high_po w=0.69 l=3", "0.35 um wide only"),
+    ("xbad TA INN VSS sky130_fd_pr__res_high_po w=0.3 l=3", "0.35 um wide at least"),
     ("vbad GP GN 0.1", "a source"),
     ("cbad GP VSS 1p", "no kit device"),
 ])

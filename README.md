@@ -157,12 +157,17 @@ device needs no edit; the placement table at the top of the script gives
 rows, islands and their order, and a device that it does not name goes to a
 default row by polarity and body. `make layout` draws it, `make layout-plot`
 renders doc/plots/core_layout.png, and `layout/core.py --plan` prints each
-island's finger order. The rows keep the fold nets short: the input pairs
-and the top cascodes share the middle row, the fold sources lie on it, and
-the bottom cascodes, mirror and slew boost lie under it, so DN1, DN2, DP1,
-DP2, BI, GP and GN each stay within two neighbouring rows. Dummies take a
-diffusion of their own on the body, shared diffusion goes to drains first,
-and single-finger diodes tie their gates in li. `signoff run signoff/core.toml` judges the drawn core
+island's finger order. The rows keep the fold and mirror nets short. From
+the P pair up to the fold-away sources each matched group has a row of its
+own, centred on the core: P pair, fold-away sinks, bottom mirror, bottom
+cascodes, top cascodes, N pair, fold sources and fold-away sources. The
+diffusion columns of DN1, DN2, DP1, DP2, BI, GP and GN are joined by a met2
+line over their own strip instead of straps out to the tracks, and each of
+these nets climbs through its neighbouring rows on one met3 trunk with no
+other trunk beside it. The degeneration resistors lie in a row under the P
+pair. Dummies take a diffusion of their own on the body, shared diffusion
+goes to drains first, and single-finger diodes tie their gates in li.
+`signoff run signoff/core.toml` judges the drawn core
 alone: DRC in the kit's KLayout deck and Magic, LVS, extraction, and the
 core_gm row on the extracted netlist at tt, ss_cold and ff_hot, and
 plants two faults from tests/faults/ in copies of the project: a swapped
