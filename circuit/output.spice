@@ -121,10 +121,10 @@ xbpp       PCTRL    VDD               sky130_fd_pr__cap_mim_m3_1  w=30  l=33    
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-xccp       GP       PZERO             sky130_fd_pr__cap_mim_m3_1  w=14.85 l=14.85  $ 0.45 pF, half of Cc
-xrzp       PZERO    VOUT     VSS      sky130_fd_pr__res_high_po   w=1    l=18    $ 7 kohm, zero in the left half-plane
-xccn       GN       NZERO             sky130_fd_pr__cap_mim_m3_1  w=14.85 l=14.85  $ 0.45 pF, half of Cc
-xrzn       NZERO    VOUT     VSS      sky130_fd_pr__res_high_po   w=1    l=18    $ 7 kohm, zero in the left half-plane
+xccp       GP       PZERO             sky130_fd_pr__cap_mim_m3_1  w=12.7 l=12.7    $ 0.33 pF
+xrzp       PZERO    VOUT     VSS      sky130_fd_pr__res_high_po   w=1    l=27    $ 10.5 kohm, zero in the left half-plane
+xccn       GN       NZERO             sky130_fd_pr__cap_mim_m3_1  w=17.15 l=17.15  $ 0.60 pF
+xrzn       NZERO    VOUT     VSS      sky130_fd_pr__res_high_po   w=1    l=13.5  $ 5.25 kohm, zero in the left half-plane
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimate)

@@ -64,8 +64,8 @@ xbip  BI  PD   VSS  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.5 nf=1 ad=0.29 as=
 * ------------------------------------------------------------------------------
 xbci  BI   NC   DP2  VSS  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.5  nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xbco  GN   NC   DP1  VSS  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.5  nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xbsi  DP2  BI   SBI  VSS  sky130_fd_pr__nfet_01v8     w=12    l=1.5  nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ 32 uA
-xbso  DP1  BI   SBO  VSS  sky130_fd_pr__nfet_01v8     w=12    l=1.5  nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xbsi  DP2  BI   SBI  VSS  sky130_fd_pr__nfet_01v8     w=12    l=0.75 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ 32 uA
+xbso  DP1  BI   SBO  VSS  sky130_fd_pr__nfet_01v8     w=12    l=0.75 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xgd   PT   PT   SGD  VSS  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ half a fold-away device
 xga1  DP1  PT   SG1  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half the P tail
 xga2  DP2  PT   SG2  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74
