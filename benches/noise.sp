@@ -10,7 +10,9 @@ dhatu noise bench
 
 vdd   vdd 0 {vdd}
 vaux  vaux 0 {vdd}
-vsrc  src 0 dc 0.8 ac 1
+* VIN defaults to the middle of the range; the noise_allocation row sets it.
+.param vin=0.8
+vsrc  src 0 dc {vin} ac 1
 rsrc  src vin 1k noisy=0
 ven   en 0 {vdd}
 vtm   tm 0 0

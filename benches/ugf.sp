@@ -1,7 +1,10 @@
 dhatu ugf bench
 * ==============================================================================
-* ugf.sp  loop unity-gain frequency over the input range
+* ugf.sp  loop unity-gain frequency and core transconductance over the input range
 * ==============================================================================
+* The input steps by 50 mV over 0.2 to 1.4 V and by 10 mV over 0.6 to 1.0 V,
+* where the handover lies; dhatu.post ugf holds the same list of levels.
+*
 * FB carries the pair gates and the trim resistors only, so opening the
 * loop there with an inductor and a capacitor leaves the output loaded as in
 * use, less the pair gates' few hundred fF.
@@ -25,17 +28,43 @@ vinject inject 0 dc 0 ac 1
 xsamp vaux 0 vout cs vaux sampler
 xbus  tbv tbi busidle
 
+* ------------------------------------------------------------------------------
+* Core transconductance, a second instance arranged as in core_gm.sp
+* ------------------------------------------------------------------------------
+* It shares only the supply and the trim word with the loop above, so in the
+* one AC analysis each sees its own source alone. The loop is closed for DC
+* through lgmbreak, so every level finds its own operating point; at the
+* sweep's lowest frequency the 1 F capacitors hold GP, GN and INN at AC
+* ground, and the current into them is the core's output current for 1 V.
+vgmin   gminp 0 dc 0.8 ac 1
+vgmrep  gmirep 0 0.9
+xgmbias vdd 0 vdd gmnb gmpb gmnc gmpc gmvrn gmvrp gmtref bias
+xgmcore vdd 0 0 vdd gminp gminn gmnb gmpb gmnc gmpctrl gmnctrl gmvrn gmvrp gmtref
++       t0 t1 t2 t3 t4 t5 gmgp gmgn core
+xgmout  vdd 0 gmnb gmpb gmgp gmgn gmout gmirep gmpctrl gmnctrl output
+cgmload gmout 0 2p
+lgmbreak gmout gminn 1meg
+cgminn  gminn 0 1
+cgmgp   gmgp gmsink 1
+cgmgn   gmgn gmsink 1
+vgmsink gmsink 0 0
+
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(vout) v(fb)
+save v(vout) v(fb) i(vgmsink)
 let level = 200
 while level <= 1400
   alter vsrc dc = level / 1000
+  alter vgmin dc = level / 1000
   ac dec 40 100k 1g
-  wrdata ugf_{$&level}.txt v(vout) v(fb)
-  let level = level + 50
+  wrdata ugf_{$&level}.txt v(vout) v(fb) i(vgmsink)
+  if (level ge 600) & (level lt 1000)
+    let level = level + 10
+  else
+    let level = level + 50
+  end
 end
 .endc
 .end

@@ -166,3 +166,63 @@ def crossings(time, value, level, rising):
     v0, v1 = value[index], value[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def edge_rate(time, value, start, stop, initial, final, low=0.1, high=0.9):
+    """Slew rate of one edge from `initial` to `final`, in units per second.
+
+    The rate is the swing between the `low` and `high` shares of the edge
+    over the time between their first crossings after `start`, so it is
+    positive for a falling edge as well. An edge that does not pass both
+    levels inside the window is an error.
+    """
+    time, value = _check(time, value)
+    if not 0 <= low < high <= 1:
+        raise MeasureError("the shares must satisfy 0 <= low < high <= 1")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
+    swing = final - initial
+    if swing == 0 or not np.isfinite(swing):
+        raise MeasureError("the edge has no swing")
+    inside = (time >= start) & (time <= stop)
+    window_time, window_value = time[inside], value[inside]
+    rising = swing > 0
+    first = crossings(window_time, window_value, initial + low * swing, rising)
+    if first.size == 0:
+        raise MeasureError(f"the edge never passes {low:.0%} of its swing")
+    second = crossings(window_time, window_value, initial + high * swing, rising)
+    second = second[second >= first[0]]
+    if second.size == 0:
+        raise MeasureError(f"the edge never passes {high:.0%} of its swing")
+    return float((high - low) * abs(swing) / (second[0] - first[0]))
+
+
+def swing_percent(values):
+    """(max - min) / mean of a record, in percent of its mean."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a record of at least two finite values is needed")
+    mean = float(np.mean(values))
+    if mean <= 0:
+        raise MeasureError(f"the record's mean {mean:g} is not positive")
+    return float((values.max() - values.min()) / mean * 100.0)
+
+
+def largest_difference(levels_a, a, levels_b, b, tolerance=1e-6):
+    """Largest |a - b| at equal levels, for two sweeps of the same levels in any order.
+
+    Returns the difference and the level where it lies. Sweeps whose levels
+    differ are an error.
+    """
+    levels_a, a = np.asarray(levels_a, dtype=float), np.asarray(a, dtype=float)
+    levels_b, b = np.asarray(levels_b, dtype=float), np.asarray(b, dtype=float)
+    if levels_a.ndim != 1 or levels_a.shape != a.shape or levels_b.shape != b.shape or a.size == 0:
+        raise MeasureError("levels and values must be 1-D arrays of equal length")
+    if not all(np.all(np.isfinite(x)) for x in (levels_a, a, levels_b, b)):
+        raise MeasureError("non-finite sample")
+    order_a, order_b = np.argsort(levels_a), np.argsort(levels_b)
+    if levels_a.size != levels_b.size or np.any(np.abs(levels_a[order_a] - levels_b[order_b]) > tolerance):
+        raise MeasureError("the two sweeps do not hold the same levels")
+    difference = np.abs(a[order_a] - b[order_b])
+    worst = int(np.argmax(difference))
+    return float(difference[worst]), float(levels_a[order_a][worst])

@@ -44,14 +44,23 @@ def settle():
     time, cs, source = data["time"], data["v(cs)"], data["v(src)"]
     steps = [0.5e-6, 2.5e-6]
     ends = [2.5e-6, time[-1]]
-    errors, times, alive = [], [], True
+    errors, times, rates, alive = [], [], [], True
     for step, end in zip(steps, ends):
         final = measure.value_at(time, cs, end - 1e-9)
         alive &= live(final, measure.value_at(time, source, end - 1e-9), f"step at {step * 1e6:g} us")
         errors.append(measure.settling_error(time, cs, step + 100e-9, end - 1e-9, final))
         times.append(measure.settling_time(time, cs, step, end - 1e-9, final, TOLERANCE))
+        # 10 to 90 % of VOUT's own swing, from its level before the step to its end
+        before = measure.value_at(time, data["v(vout)"], step - 1e-9)
+        after = measure.value_at(time, data["v(vout)"], end - 1e-9)
+        rates.append(measure.edge_rate(time, data["v(vout)"], step, end - 1e-9, before, after))
     print(f"error_mv = {max(errors) * 1e3 if alive else DEAD:.5f}")
     print(f"time_ns = {max(times) * 1e9 if alive else DEAD:.3f}")
+    # the rates are lower bounds, so a buffer that is not working gets none
+    rates = [rate if alive else 0.0 for rate in rates]
+    print(f"slew_rise_vus = {rates[0] * 1e-6:.3f}")
+    print(f"slew_fall_vus = {rates[1] * 1e-6:.3f}")
+    print(f"slew_min_vus = {min(rates) * 1e-6:.3f}")
 
 
 # EN rises in a low phase of CLK, so RDY comes on the edge that ends the 64th period
@@ -214,25 +223,184 @@ def loop_gain(name):
     return data["frequency"], -data["v(vout)"] / data["v(fb)"]
 
 
+# The ugf deck's input levels in mV: 50 mV steps over the range and 10 mV
+# steps over 0.6 to 1.0 V, where the handover lies.
+UGF_LEVELS_MV = sorted(set(range(200, 1401, 50)) | set(range(600, 1001, 10)))
+# Core transconductance column of each ugf table: the current of the second
+# instance's output gates into AC ground, for 1 V of AC on its input
+GM_CURRENT = "i(vgmsink)"
+# The P pair alone conducts at the bottom of the range, the N pair at the top
+P_ONLY_MV, N_ONLY_MV = 200, 1400
+
+
 def ugf():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    levels, crossings = [], []
+    found = {}
     for name in sorted(folder.glob("ugf_*.txt")):
-        levels.append(int(name.stem.split("_")[1]) / 1000.0)
-        crossings.append(measure.unity_gain_frequency(*loop_gain(name.name)))
-    if not levels:
-        raise SystemExit("ugf: no ugf_*.txt table was written")
-    levels, crossings = np.array(levels), np.array(crossings)
-    middle = np.isclose(levels, 0.8)
-    if not middle.any():
-        raise SystemExit("ugf: no table at 0.8 V")
-    reference = float(crossings[middle][0])
-    for level, crossing in zip(levels, crossings):
-        print(f"# {level:.2f} V  {crossing / 1e6:.2f} MHz", file=sys.stderr)
+        level = int(name.stem.split("_")[1])
+        data = table(name.name)
+        crossing = measure.unity_gain_frequency(*loop_gain(name.name))
+        # the lowest frequency of the sweep, where the 1 F capacitors are a short
+        gm = float(np.abs(data[GM_CURRENT][0]))
+        if not gm > 0:
+            raise measure.MeasureError(f"{name.name}: no core transconductance")
+        found[level] = (crossing, gm)
+    missing = sorted(set(UGF_LEVELS_MV) - set(found))
+    if missing:
+        raise SystemExit(f"ugf: {len(found)} tables for {len(UGF_LEVELS_MV)} levels; none at "
+                         + ", ".join(f"{level / 1000:.2f}" for level in missing) + " V")
+    unexpected = sorted(set(found) - set(UGF_LEVELS_MV))
+    if unexpected:
+        raise SystemExit("ugf: tables at levels the deck does not step: "
+                         + ", ".join(f"{level / 1000:.2f}" for level in unexpected) + " V")
+    levels = np.array(UGF_LEVELS_MV) / 1000.0
+    crossings = np.array([found[level][0] for level in UGF_LEVELS_MV])
+    reference = found[800][0]
+    for level in UGF_LEVELS_MV:
+        crossing, gm = found[level]
+        print(f"# {level / 1000:.2f} V  {crossing / 1e6:.2f} MHz  {gm * 1e6:.1f} uS", file=sys.stderr)
+    # crossover over Gm is 1 / (2 pi C) of the capacitance that each pair drives
+    ratio_p = found[P_ONLY_MV][0] / found[P_ONLY_MV][1]
+    ratio_n = found[N_ONLY_MV][0] / found[N_ONLY_MV][1]
+    print(f"levels = {levels.size}")
     print(f"mid_mhz = {reference / 1e6:.3f}")
     print(f"min_mhz = {crossings.min() / 1e6:.3f}")
     print(f"max_mhz = {crossings.max() / 1e6:.3f}")
     print(f"spread_pct = {measure.spread_percent(crossings, reference):.3f}")
+    print(f"gm_p_us = {found[P_ONLY_MV][1] * 1e6:.3f}")
+    print(f"gm_n_us = {found[N_ONLY_MV][1] * 1e6:.3f}")
+    print(f"routing_skew_pct = {abs(ratio_p / ratio_n - 1) * 100:.3f}")
+
+
+def columns(data, prefix):
+    """The columns whose names start with prefix, keyed by the rest of the name."""
+    found = {name[len(prefix):]: values for name, values in data.items() if name.startswith(prefix)}
+    if not found:
+        raise measure.MeasureError(f"no {prefix}* column in the table")
+    return found
+
+
+def sweep_levels(data, start, stop, step):
+    """The sweep column of a DC table, which must run from start to stop by step."""
+    sweep = data["v-sweep"]
+    expected = np.arange(start, stop + step / 2, step)
+    if sweep.size != expected.size or np.any(np.abs(sweep - expected) > 1e-6):
+        raise measure.MeasureError(f"the sweep holds {sweep.size} levels from {sweep[0]:.3f} to "
+                                   f"{sweep[-1]:.3f} V, not {start:g} to {stop:g} V in {abs(step) * 1e3:g} mV steps")
+    return sweep
+
+
+def following(data, what):
+    """A DC sweep of a buffer that is not following its input reads no circuit of use."""
+    error = np.abs(data["v(vout)"] - data["v(vin)"])
+    if np.any(error > LIVE_LIMIT):
+        worst = int(np.argmax(error))
+        raise measure.MeasureError(f"{what}: VOUT is {error[worst] * 1e3:.0f} mV from VIN at "
+                                   f"{data['v(vin)'][worst]:.3f} V; the buffer is not working")
+
+
+def core_dc():
+    data = table("core_dc.txt")
+    sweep_levels(data, 0.2, 1.4, 0.02)
+    following(data, "core_dc")
+    swings = {device: measure.swing_percent(current) for device, current in columns(data, "load_").items()}
+    least = {device: float(np.min(current)) for device, current in columns(data, "branch_").items()}
+    for device, swing in swings.items():
+        current = data[f"load_{device}"]
+        print(f"# load {device}: {current.min() * 1e6:.2f} to {current.max() * 1e6:.2f} uA, "
+              f"swing {swing:.1f} %", file=sys.stderr)
+    for device, current in least.items():
+        at = data["v-sweep"][np.argmin(data[f"branch_{device}"])]
+        print(f"# branch {device}: least {current * 1e6:.2f} uA at {at:.2f} V", file=sys.stderr)
+    print(f"load_swing_pct = {max(swings.values()):.3f}")
+    print(f"branch_min_ua = {min(least.values()) * 1e6:.4f}")
+
+
+# Currents of the handover bench: both tails and both switch diodes
+HANDOVER_CURRENTS = ("ntail", "ptail", "fnd", "fpd")
+HANDOVER_MIDDLE = 0.80
+
+
+def handover():
+    up, down = table("handover_up.txt"), table("handover_down.txt")
+    levels_up = sweep_levels(up, 0.70, 0.90, 0.01)
+    levels_down = sweep_levels(down, 0.90, 0.70, -0.01)
+    following(up, "handover, rising sweep")
+    following(down, "handover, falling sweep")
+    print("# vin   sweep  " + "  ".join(f"{name:>8}" for name in HANDOVER_CURRENTS) + "  (uA)",
+          file=sys.stderr)
+    for label, data in (("up", up), ("down", down)):
+        for row, level in enumerate(data["v-sweep"]):
+            print(f"# {level:.2f}  {label:>5}  "
+                  + "  ".join(f"{data[name][row] * 1e6:8.3f}" for name in HANDOVER_CURRENTS), file=sys.stderr)
+    middle = np.isclose(levels_up, HANDOVER_MIDDLE, atol=1e-6)
+    total_middle = float((up["ntail"] + up["ptail"])[middle][0])
+    if not total_middle > 0:
+        raise measure.MeasureError(f"handover: no tail current at {HANDOVER_MIDDLE:.2f} V")
+    total = np.concatenate((up["ntail"] + up["ptail"], down["ntail"] + down["ptail"]))
+    worst, worst_name, worst_level = -1.0, None, None
+    for name in HANDOVER_CURRENTS:
+        difference, level = measure.largest_difference(levels_up, up[name], levels_down, down[name])
+        if difference > worst:
+            worst, worst_name, worst_level = difference, name, level
+    print(f"# largest hysteresis in {worst_name} at {worst_level:.2f} V", file=sys.stderr)
+    print(f"tail_max_ratio = {total.max() / total_middle:.4f}")
+    print(f"hysteresis_ua = {worst * 1e6:.4f}")
+
+
+# The inrange deck's steps: (start of the edge, end of the level, level before, level after)
+INRANGE_STEPS = ((0.5e-6, 1.5e-6, 0.75, 0.85), (1.5e-6, 2.5e-6, 0.85, 0.75),
+                 (3.5e-6, 4.5e-6, 0.60, 1.00), (4.5e-6, 5.5e-6, 1.00, 0.60))
+# the source must sit at the listed level to this much
+SOURCE_MATCH = 1e-6
+
+
+def inrange():
+    data = table("inrange.txt")
+    time, cs, source = data["time"], data["v(cs)"], data["v(src)"]
+    errors, alive = [], True
+    for step, end, before, after in INRANGE_STEPS:
+        for when, level in ((step - 1e-9, before), (end - 1e-9, after)):
+            if abs(measure.value_at(time, source, when) - level) > SOURCE_MATCH:
+                raise measure.MeasureError(f"inrange: the source is not at {level:.2f} V at "
+                                           f"{when * 1e6:.3f} us, so the deck's steps are not these")
+        final = measure.value_at(time, cs, end - 1e-9)
+        alive &= live(final, after, f"step to {after:.2f} V")
+        error = measure.settling_error(time, cs, step + 100e-9, end - 1e-9, final)
+        print(f"# {before:.2f} to {after:.2f} V at {step * 1e6:.1f} us: {error * 1e3:.4f} mV",
+              file=sys.stderr)
+        errors.append(error)
+    print(f"error_mv = {max(errors) * 1e3 if alive else DEAD:.5f}")
+
+
+# The step_currents deck's full-scale steps, as in settle: (start of the edge, end of the level)
+STEP_WINDOWS = ((0.5e-6, 2.5e-6), (2.5e-6, 4.5e-6))
+
+
+def step_currents():
+    data = table("step_currents.txt")
+    time, source = data["time"], data["v(src)"]
+    alive = True
+    for step, end in STEP_WINDOWS:
+        alive &= live(measure.value_at(time, data["v(vout)"], end - 1e-9),
+                      measure.value_at(time, source, end - 1e-9), f"step at {step * 1e6:g} us")
+    if not alive:
+        raise measure.MeasureError("step_currents: the buffer is not working, so its currents mean nothing")
+    least = {}
+    groups = {"branch": columns(data, "branch_"), "output": {"pmos": data["out_pmos"], "nmos": data["out_nmos"]}}
+    for group, currents in groups.items():
+        for device, current in currents.items():
+            for number, (step, end) in enumerate(STEP_WINDOWS, start=1):
+                keep = (time >= step) & (time <= end)
+                if np.count_nonzero(keep) < 2:
+                    raise measure.MeasureError(f"step_currents: no samples in step {number}")
+                lowest = int(np.argmin(current[keep]))
+                value, at = float(current[keep][lowest]), float(time[keep][lowest])
+                print(f"# {group} {device}, step {number}: least {value * 1e6:.3f} uA at "
+                      f"{(at - step) * 1e9:.1f} ns", file=sys.stderr)
+                least[group] = min(least.get(group, np.inf), value)
+    print(f"least_branch_ua = {least['branch'] * 1e6:.4f}")
+    print(f"least_output_ua = {least['output'] * 1e6:.4f}")
 
 
 def loop():
@@ -280,7 +448,8 @@ def noise():
 
 
 BENCHES = {name: globals()[name] for name in
-           ("settle", "function", "wake", "power", "disabled", "testbus", "ugf", "loop", "noise")}
+           ("settle", "function", "wake", "power", "disabled", "testbus", "ugf", "loop", "noise",
+            "core_dc", "handover", "inrange", "step_currents")}
 
 
 def main(argv):

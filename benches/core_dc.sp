@@ -1,0 +1,86 @@
+summing-stage currents over the input range
+* ==============================================================================
+* core_dc.sp  summing-stage load and branch currents over the input range
+* ==============================================================================
+* The whole follower runs closed loop into the sampling load, as in
+* summing_margin.sp, and VIN sweeps 0.2 to 1.4 V in 20 mV steps.
+* dhatu.post core_dc prints the largest swing of the load devices, (max - min)
+* over their mean, and the least current of the output-branch devices.
+
+* ------------------------------------------------------------------------------
+* Devices read: the one place that names them
+* ------------------------------------------------------------------------------
+* Instance names under xdut.xcore.xsum, one list for each role and kit model.
+* load: bottom mirror and the top fold sources that carry a constant current
+* branch: the cascodes of the output branch
+.control
+set load_pfet_lvt   = ( xfi1 xfo1 )
+set load_nfet       = ( xbsi xbso )
+set load_nfet_lvt   = ( )
+set branch_pfet_lvt = ( xco )
+set branch_nfet_lvt = ( xbco )
+set branch_nfet     = ( )
+.endc
+
+* Device probes need the schematic core, which the extracted cell core is not.
+.include $ROOT/benches/schematic_core.spice
+.include $ROOT/benches/loads.spice
+
+vdd   vdd 0 {vdd}
+vsrc  src 0 0.8
+rsrc  src vin 1k
+ven   en 0 {vdd}
+vtm   tm 0 0
+vclk  clk 0 0
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 trimword code=32
+xdut  vdd 0 vin vout vout en tm t0 t1 t2 t3 t4 t5 tbv tbi clk rdy amplifier_schematic
+xsamp vdd 0 vout cs vdd sampler
+xbus  tbv tbi busidle
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+set sum = xdut.xcore.xsum
+save v(vin) v(vout)
+foreach dev $load_pfet_lvt $branch_pfet_lvt
+  save @m.{$sum}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
+end
+foreach dev $load_nfet $branch_nfet
+  save @m.{$sum}.{$dev}.msky130_fd_pr__nfet_01v8[id]
+end
+foreach dev $load_nfet_lvt $branch_nfet_lvt
+  save @m.{$sum}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
+end
+
+dc vsrc 0.2 1.4001 0.02
+
+* one column for each device, its drain current as a magnitude
+set columns = ( v(vin) v(vout) )
+foreach dev $load_pfet_lvt
+  let load_{$dev} = abs(@m.{$sum}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id])
+  set columns = ( $columns load_{$dev} )
+end
+foreach dev $load_nfet
+  let load_{$dev} = abs(@m.{$sum}.{$dev}.msky130_fd_pr__nfet_01v8[id])
+  set columns = ( $columns load_{$dev} )
+end
+foreach dev $load_nfet_lvt
+  let load_{$dev} = abs(@m.{$sum}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id])
+  set columns = ( $columns load_{$dev} )
+end
+foreach dev $branch_pfet_lvt
+  let branch_{$dev} = abs(@m.{$sum}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id])
+  set columns = ( $columns branch_{$dev} )
+end
+foreach dev $branch_nfet
+  let branch_{$dev} = abs(@m.{$sum}.{$dev}.msky130_fd_pr__nfet_01v8[id])
+  set columns = ( $columns branch_{$dev} )
+end
+foreach dev $branch_nfet_lvt
+  let branch_{$dev} = abs(@m.{$sum}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id])
+  set columns = ( $columns branch_{$dev} )
+end
+wrdata core_dc.txt $columns
+.endc
+.end
