@@ -2,17 +2,14 @@ summing-stage currents over the input range
 * ==============================================================================
 * core_dc.sp  summing-stage load and branch currents over the input range
 * ==============================================================================
-* The whole follower runs closed loop into the sampling load, as in
-* summing_margin.sp, and VIN sweeps 0.2 to 1.4 V in 20 mV steps.
-* dhatu.post core_dc prints the largest swing of the load devices, (max - min)
-* over their mean, and the least current of the output-branch devices.
+* The follower is closed into the sampling load, as in summing_margin.sp.
 
 * ------------------------------------------------------------------------------
-* Devices read: the one place that names them
+* Devices read
 * ------------------------------------------------------------------------------
-* Instance names under xdut.xcore.xsum, one list for each role and kit model.
-* load: bottom mirror and the top fold sources that carry a constant current
-* branch: the cascodes of the output branch
+* Instances under xdut.xcore.xsum, one list for each role and kit model. The
+* loads are the bottom mirror and the top fold sources, which carry a fixed
+* current, and the branch devices are the output-branch cascodes.
 .control
 set load_pfet_lvt   = ( xfi1 xfo1 )
 set load_nfet       = ( xbsi xbso )
@@ -22,7 +19,7 @@ set branch_nfet_lvt = ( xbco )
 set branch_nfet     = ( )
 .endc
 
-* Device probes need the schematic core, which the extracted cell core is not.
+* Device probes need the schematic core.
 .include $ROOT/benches/schematic_core.spice
 .include $ROOT/benches/loads.spice
 
@@ -55,7 +52,7 @@ end
 
 dc vsrc 0.2 1.4001 0.02
 
-* one column for each device, its drain current as a magnitude
+* Columns, drain currents as magnitudes
 set columns = ( v(vin) v(vout) )
 foreach dev $load_pfet_lvt
   let load_{$dev} = abs(@m.{$sum}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id])

@@ -2,18 +2,16 @@ input-stage handover currents, rising and falling
 * ==============================================================================
 * handover.sp  tail and switch-diode currents across the handover, both ways
 * ==============================================================================
-* The whole follower runs closed loop into the sampling load, and VIN sweeps
-* 0.70 to 0.90 V in 10 mV steps, then back down. Each DC point starts from the
-* one before, so a current that depends on the direction of approach shows as
-* a difference between the two tables. dhatu.post handover prints the largest
-* sum of both tails over its value at 0.80 V, and the largest difference
-* between the sweeps at any level in any of the four currents.
+* Each DC point starts from the one before, so a current that depends on the
+* direction of approach shows as a difference between the two sweeps. The
+* handover_tails row holds this bench to ss_cold, where the switches are
+* slowest to hand over.
 
 * ------------------------------------------------------------------------------
-* Devices read: the one place that names them
+* Devices read
 * ------------------------------------------------------------------------------
-* Instance names under xdut.xcore.xpairs, one list for each current and kit
-* model. A tail is the sum of its pair's drain currents (trim pair included).
+* Instances under xdut.xcore.xpairs, one list for each current and kit model.
+* A tail is the sum of its pair's drain currents, trim pair included.
 .control
 set ntail_nfet_lvt = ( xmn1 xmn2 )
 set ptail_pfet_lvt = ( xmp1 xmp2 xrt1 xrt2 )
@@ -21,7 +19,7 @@ set fnd_pfet_lvt   = ( xfnd )
 set fpd_nfet       = ( xfpd )
 .endc
 
-* Device probes need the schematic core, which the extracted cell core is not.
+* Device probes need the schematic core.
 .include $ROOT/benches/schematic_core.spice
 .include $ROOT/benches/loads.spice
 
@@ -36,6 +34,9 @@ xdut  vdd 0 vin vout vout en tm t0 t1 t2 t3 t4 t5 tbv tbi clk rdy amplifier_sche
 xsamp vdd 0 vout cs vdd sampler
 xbus  tbv tbi busidle
 
+* Sweeps
+* The kit's BSIM4 devices report [id] positive in normal conduction for
+* both types, so the currents are summed without a sign.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -52,10 +53,9 @@ foreach dev $fpd_nfet
   save @m.{$pairs}.{$dev}.msky130_fd_pr__nfet_01v8[id]
 end
 
-* drain currents, NMOS into the drain and PMOS out of it
-set pass = 1
+set rising = 1
 foreach sweep up down
-  if $pass = 1
+  if $rising = 1
     dc vsrc 0.70 0.9001 0.01
   else
     dc vsrc 0.90 0.6999 -0.01
@@ -66,18 +66,18 @@ foreach sweep up down
   end
   let ptail = 0 * v(vin)
   foreach dev $ptail_pfet_lvt
-    let ptail = ptail - @m.{$pairs}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
+    let ptail = ptail + @m.{$pairs}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
   end
   let fnd = 0 * v(vin)
   foreach dev $fnd_pfet_lvt
-    let fnd = fnd - @m.{$pairs}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
+    let fnd = fnd + @m.{$pairs}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
   end
   let fpd = 0 * v(vin)
   foreach dev $fpd_nfet
     let fpd = fpd + @m.{$pairs}.{$dev}.msky130_fd_pr__nfet_01v8[id]
   end
   wrdata handover_{$sweep}.txt v(vin) v(vout) ntail ptail fnd fpd
-  set pass = 2
+  set rising = 0
 end
 .endc
 .end

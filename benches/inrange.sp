@@ -2,11 +2,9 @@ dhatu in-range settle bench
 * ==============================================================================
 * inrange.sp  small and mid-size steps inside the range on the sampling capacitor
 * ==============================================================================
-* Loads, source and edges as in settle.sp. VIN steps 0.75 -> 0.85 -> 0.75 V
-* across the handover, then 0.6 -> 1.0 -> 0.6 V, each level held 1 us; the
-* step from 0.75 to 0.6 V at 2.5 us only sets up the second pair.
-* dhatu.post inrange holds the same schedule and takes the error on CS from
-* 100 ns after each step to the end of its level, against the level's end.
+* Loads, source and edges are those of settle.sp. The step from 0.75 to
+* 0.6 V at 2.5 us only sets up the second pair of steps, and dhatu.post
+* inrange holds the same schedule.
 .include $ROOT/circuit/dhatu.spice
 .include $ROOT/benches/loads.spice
 

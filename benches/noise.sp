@@ -10,7 +10,7 @@ dhatu noise bench
 
 vdd   vdd 0 {vdd}
 vaux  vaux 0 {vdd}
-* VIN defaults to the middle of the range; the noise_allocation row sets it.
+* VIN defaults to mid-range for a run by hand; the rows set it.
 .param vin=0.8
 vsrc  src 0 dc {vin} ac 1
 rsrc  src vin 1k noisy=0
@@ -21,6 +21,14 @@ xtrim vdd 0 t0 t1 t2 t3 t4 t5 trimword code=32
 xdut  vdd 0 vin vout en tm t0 t1 t2 t3 t4 t5 tbv tbi clk rdy dhatu
 xsamp vaux 0 vout cs vaux sampler
 xbus  tbv tbi busidle
+
+* Newton from a zero start fails at every input level, and ngspice then
+* falls back on gmin stepping. The output, the bias lines and the summing
+* stage's mirror and cascode gate lines are seeded near their levels so
+* that the operating point converges directly.
+.nodeset v(vout)={vin} v(xdut.xamp.gp)={vdd-0.72} v(xdut.xamp.gn)=0.62
++ v(xdut.xamp.nb)=0.76 v(xdut.xamp.nc)=0.95 v(xdut.xamp.pb)={vdd-0.83} v(xdut.xamp.pc)={vdd-0.77}
++ v(xdut.xamp.xcore.xsum.bi)=0.82 v(xdut.xamp.xcore.xsum.pcs)={vdd-0.93}
 
 .control
 set wr_singlescale

@@ -1,22 +1,21 @@
 * ==============================================================================
 * schematic_core.spice  the amplifier with its core as a schematic
 * ==============================================================================
-* The cell core is simulated from its extracted layout, whose devices are
-* renumbered, so @m probes of its inner devices find nothing there. Benches
-* that read those currents instantiate amplifier_schematic instead: its core
-* is built here from the two block netlists under a name of its own, which
-* signoff neither replaces nor extracts, and the other cells stay as they are.
-* Extraction adds capacitance only, so DC currents are those of the drawn core.
+* Devices of the extracted core are renumbered, so @m probes find nothing
+* there. Benches that read inner currents use amplifier_schematic, whose core
+* is built from the block netlists under a name that signoff neither replaces
+* nor extracts. Extraction adds capacitance only, so DC currents are those of
+* the drawn core.
 *
-* These two subcircuits copy circuit/core.spice and the amplifier of
-* circuit/dhatu.spice with core renamed; tests/test_benches.py holds them equal.
+* Both subcircuits copy core and amplifier from the circuit with core renamed,
+* and tests/test_benches.py holds them equal.
 .include $ROOT/circuit/input_pairs.spice
 .include $ROOT/circuit/summing.spice
 
 .subckt core_schematic VDD VSS PD PD_B INP INN NB PB NC PCTRL NCTRL VRN VRP TREF TRIM0
 + TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 GP GN
-xpairs VDD VSS INP INN NB PB VRN VRP TA TB NT DN1 DN2 DP1 DP2 input_pairs
-xsum   VDD VSS PD PD_B DN1 DN2 DP1 DP2 NT NB PB NC PCTRL NCTRL TREF TRIM0 TRIM1 TRIM2
+xpairs VDD VSS INP INN NB PB VRN VRP TA TB NT PT DN1 DN2 DP1 DP2 input_pairs
+xsum   VDD VSS PD PD_B DN1 DN2 DP1 DP2 NT PT NB PB NC PCTRL NCTRL TREF TRIM0 TRIM1 TRIM2
 + TRIM3 TRIM4 TRIM5 INN TA TB GP GN summing
 .ends core_schematic
 

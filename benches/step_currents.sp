@@ -2,27 +2,23 @@ summing-stage and output currents on full-scale steps
 * ==============================================================================
 * step_currents.sp  least device currents while the follower slews
 * ==============================================================================
-* The stimulus and loads of settle.sp: 1.2 V steps at 0.5 and 2.5 us from
-* 1 kohm with 2 ns edges. dhatu.post step_currents prints the least drain
-* current of any summing-stage branch device, and the least total current of
-* the output PMOS and of the output NMOS, from each step to the end of its level.
+* Stimulus and loads are those of settle.sp.
 
 * ------------------------------------------------------------------------------
-* Devices read: the one place that names them
+* Devices read
 * ------------------------------------------------------------------------------
-* Branch devices are instance names under xdut.xcore.xsum, one list for each
-* kit model. Fold-away devices follow the tails, so they are not branches.
-* Each output device is its finger name less the number, its finger count and
-* its kit model, under xdut.xoutput; every finger is summed.
+* Branch devices under xdut.xcore.xsum, one list for each kit model. The
+* fold-away devices follow the tails, so they are not branches. Each output
+* device is read as all of its fingers under xdut.xoutput.
 .control
 set branch_pfet_lvt = ( xco xci xfi1 xfo1 )
 set branch_nfet_lvt = ( xbco xbci )
 set branch_nfet     = ( xbsi xbso )
-set output_p = ( xpout 50 pfet_01v8_lvt )
-set output_n = ( xnout 10 nfet_01v8_lvt )
+set output_pmos     = ( xpout 50 pfet_01v8_lvt pmos )
+set output_nmos     = ( xnout 10 nfet_01v8_lvt nmos )
 .endc
 
-* Device probes need the schematic core, which the extracted cell core is not.
+* Device probes need the schematic core.
 .include $ROOT/benches/schematic_core.spice
 .include $ROOT/benches/loads.spice
 
@@ -37,6 +33,9 @@ xdut  vdd 0 vin vout vout en tm t0 t1 t2 t3 t4 t5 tbv tbi clk rdy amplifier_sche
 xsamp vdd 0 vout cs vdd sampler
 xbus  tbv tbi busidle
 
+* Drain currents
+* The kit's BSIM4 devices report [id] positive in normal conduction for
+* both types, so no sign is applied and a reversed current reads negative.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -52,32 +51,30 @@ end
 foreach dev $branch_nfet
   save @m.{$sum}.{$dev}.msky130_fd_pr__nfet_01v8[id]
 end
-
-* every finger of an output device, name01, name02 and so on, with the sign
-* that makes its drain current positive and the column of its total
 foreach side 1 2
   if $side = 1
-    set out = ( $output_p -1 out_pmos )
+    set out = ( $output_pmos )
   else
-    set out = ( $output_n 1 out_nmos )
+    set out = ( $output_nmos )
   end
-  let k = 1
-  while k <= $out[2]
-    if k < 10
-      set name = {$out[1]}0{$&k}
+  let finger = 1
+  while finger <= $out[2]
+    if finger < 10
+      set name = {$out[1]}0{$&finger}
     else
-      set name = {$out[1]}{$&k}
+      set name = {$out[1]}{$&finger}
     end
     save @m.xdut.xoutput.{$name}.msky130_fd_pr__{$out[3]}[id]
-    let k = k + 1
+    let finger = finger + 1
   end
 end
 
 tran 0.1n 4.5u 0 1n
 
+* Columns
 set columns = ( v(src) v(vout) )
 foreach dev $branch_pfet_lvt
-  let branch_{$dev} = -@m.{$sum}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
+  let branch_{$dev} = @m.{$sum}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
   set columns = ( $columns branch_{$dev} )
 end
 foreach dev $branch_nfet_lvt
@@ -90,22 +87,22 @@ foreach dev $branch_nfet
 end
 foreach side 1 2
   if $side = 1
-    set out = ( $output_p -1 out_pmos )
+    set out = ( $output_pmos )
   else
-    set out = ( $output_n 1 out_nmos )
+    set out = ( $output_nmos )
   end
-  let {$out[5]} = 0 * v(vout)
-  let k = 1
-  while k <= $out[2]
-    if k < 10
-      set name = {$out[1]}0{$&k}
+  let out_{$out[4]} = 0 * v(vout)
+  let finger = 1
+  while finger <= $out[2]
+    if finger < 10
+      set name = {$out[1]}0{$&finger}
     else
-      set name = {$out[1]}{$&k}
+      set name = {$out[1]}{$&finger}
     end
-    let {$out[5]} = {$out[5]} + {$out[4]} * @m.xdut.xoutput.{$name}.msky130_fd_pr__{$out[3]}[id]
-    let k = k + 1
+    let out_{$out[4]} = out_{$out[4]} + @m.xdut.xoutput.{$name}.msky130_fd_pr__{$out[3]}[id]
+    let finger = finger + 1
   end
-  set columns = ( $columns {$out[5]} )
+  set columns = ( $columns out_{$out[4]} )
 end
 wrdata step_currents.txt $columns
 .endc

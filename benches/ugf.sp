@@ -2,8 +2,8 @@ dhatu ugf bench
 * ==============================================================================
 * ugf.sp  loop unity-gain frequency and core transconductance over the input range
 * ==============================================================================
-* The input steps by 50 mV over 0.2 to 1.4 V and by 10 mV over 0.6 to 1.0 V,
-* where the handover lies; dhatu.post ugf holds the same list of levels.
+* The input steps by 10 mV over 0.6 to 1.0 V, where the handover lies, and
+* by 50 mV elsewhere. dhatu.post ugf holds the same list of levels.
 *
 * FB carries the pair gates and the trim resistors only, so opening the
 * loop there with an inductor and a capacitor leaves the output loaded as in
@@ -33,9 +33,9 @@ xbus  tbv tbi busidle
 * ------------------------------------------------------------------------------
 * It shares only the supply and the trim word with the loop above, so in the
 * one AC analysis each sees its own source alone. The loop is closed for DC
-* through lgmbreak, so every level finds its own operating point; at the
-* sweep's lowest frequency the 1 F capacitors hold GP, GN and INN at AC
-* ground, and the current into them is the core's output current for 1 V.
+* through lgmbreak. At the sweep's lowest frequency the 1 F capacitors hold
+* GP, GN and INN at AC ground, and the current into them is the core's
+* output current for 1 V.
 vgmin   gminp 0 dc 0.8 ac 1
 vgmrep  gmirep 0 0.9
 xgmbias vdd 0 vdd gmnb gmpb gmnc gmpc gmvrn gmvrp gmtref bias

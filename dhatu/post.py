@@ -56,7 +56,7 @@ def settle():
         rates.append(measure.edge_rate(time, data["v(vout)"], step, end - 1e-9, before, after))
     print(f"error_mv = {max(errors) * 1e3 if alive else DEAD:.5f}")
     print(f"time_ns = {max(times) * 1e9 if alive else DEAD:.3f}")
-    # the rates are lower bounds, so a buffer that is not working gets none
+    # a buffer that is not working gets no rate, so the slew row fails
     rates = [rate if alive else 0.0 for rate in rates]
     print(f"slew_rise_vus = {rates[0] * 1e-6:.3f}")
     print(f"slew_fall_vus = {rates[1] * 1e-6:.3f}")
@@ -223,11 +223,11 @@ def loop_gain(name):
     return data["frequency"], -data["v(vout)"] / data["v(fb)"]
 
 
-# The ugf deck's input levels in mV: 50 mV steps over the range and 10 mV
-# steps over 0.6 to 1.0 V, where the handover lies.
+# Input levels of the ugf deck in mV, 10 mV apart over the handover (0.6 to
+# 1.0 V) and 50 mV apart elsewhere
 UGF_LEVELS_MV = sorted(set(range(200, 1401, 50)) | set(range(600, 1001, 10)))
-# Core transconductance column of each ugf table: the current of the second
-# instance's output gates into AC ground, for 1 V of AC on its input
+# Current of the second instance's output gates into AC ground, for 1 V of
+# AC on its input, which is the core transconductance
 GM_CURRENT = "i(vgmsink)"
 # The P pair alone conducts at the bottom of the range, the N pair at the top
 P_ONLY_MV, N_ONLY_MV = 200, 1400
@@ -327,12 +327,11 @@ def handover():
     levels_down = sweep_levels(down, 0.90, 0.70, -0.01)
     following(up, "handover, rising sweep")
     following(down, "handover, falling sweep")
-    print("# vin   sweep  " + "  ".join(f"{name:>8}" for name in HANDOVER_CURRENTS) + "  (uA)",
-          file=sys.stderr)
+    # every current at every level, named as ntail_up_700mv_ua
     for label, data in (("up", up), ("down", down)):
         for row, level in enumerate(data["v-sweep"]):
-            print(f"# {level:.2f}  {label:>5}  "
-                  + "  ".join(f"{data[name][row] * 1e6:8.3f}" for name in HANDOVER_CURRENTS), file=sys.stderr)
+            for name in HANDOVER_CURRENTS:
+                print(f"{name}_{label}_{round(level * 1000):d}mv_ua = {data[name][row] * 1e6:.4f}")
     middle = np.isclose(levels_up, HANDOVER_MIDDLE, atol=1e-6)
     total_middle = float((up["ntail"] + up["ptail"])[middle][0])
     if not total_middle > 0:
@@ -348,10 +347,10 @@ def handover():
     print(f"hysteresis_ua = {worst * 1e6:.4f}")
 
 
-# The inrange deck's steps: (start of the edge, end of the level, level before, level after)
+# Steps of the inrange deck, as start of the edge, end of the level, level before and level after
 INRANGE_STEPS = ((0.5e-6, 1.5e-6, 0.75, 0.85), (1.5e-6, 2.5e-6, 0.85, 0.75),
                  (3.5e-6, 4.5e-6, 0.60, 1.00), (4.5e-6, 5.5e-6, 1.00, 0.60))
-# the source must sit at the listed level to this much
+# how close the source must sit to each listed level
 SOURCE_MATCH = 1e-6
 
 
@@ -373,7 +372,7 @@ def inrange():
     print(f"error_mv = {max(errors) * 1e3 if alive else DEAD:.5f}")
 
 
-# The step_currents deck's full-scale steps, as in settle: (start of the edge, end of the level)
+# Full-scale steps of the step_currents deck, as start of the edge and end of the level
 STEP_WINDOWS = ((0.5e-6, 2.5e-6), (2.5e-6, 4.5e-6))
 
 

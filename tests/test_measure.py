@@ -199,3 +199,58 @@ def test_quiet_time_still_moving_fails():
 def test_quiet_time_needs_a_waveform():
     with pytest.raises(measure.MeasureError):
         measure.quiet_time(np.linspace(0, 1e-6, 11), [], 0.0, 1e3)
+
+
+# ------------------------------------------------------------------------------
+# Edge rate, swing and sweep difference
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_rate_of_a_ramp(rising):
+    time = np.linspace(0, 100e-9, 1001)
+    # 1.2 V in 40 ns from 10 ns, then flat
+    ramp = np.clip((time - 10e-9) / 40e-9, 0, 1) * 1.2
+    value = 0.2 + ramp if rising else 1.4 - ramp
+    start, final = (0.2, 1.4) if rising else (1.4, 0.2)
+    assert measure.edge_rate(time, value, 0, 100e-9, start, final) == pytest.approx(30e6, rel=1e-6)
+
+
+def test_edge_rate_takes_the_first_crossings_after_start():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.clip((time - 60e-9) / 20e-9, 0, 1)
+    value[time < 5e-9] = 1.0
+    assert measure.edge_rate(time, value, 10e-9, 100e-9, 0, 1) == pytest.approx(50e6, rel=1e-6)
+
+
+def test_edge_rate_of_an_edge_that_stops_short_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.clip(time / 50e-9, 0, 0.85)
+    with pytest.raises(measure.MeasureError, match="90%"):
+        measure.edge_rate(time, value, 0, 100e-9, 0, 1)
+
+
+def test_edge_rate_without_swing_fails():
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(measure.MeasureError, match="no swing"):
+        measure.edge_rate(time, np.zeros_like(time), 0, 100e-9, 0.5, 0.5)
+
+
+def test_swing_percent_of_mean():
+    assert measure.swing_percent([9, 10, 11]) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, np.nan], [-1.0, 0.5]])
+def test_swing_percent_refuses_bad_records(values):
+    with pytest.raises(measure.MeasureError):
+        measure.swing_percent(values)
+
+
+def test_largest_difference_pairs_levels_in_either_order():
+    levels = np.array([0.7, 0.8, 0.9])
+    difference, level = measure.largest_difference(levels, [1.0, 2.0, 3.0], levels[::-1], [3.0, 2.5, 1.0])
+    assert difference == pytest.approx(0.5)
+    assert level == pytest.approx(0.8)
+
+
+def test_largest_difference_of_other_levels_fails():
+    with pytest.raises(measure.MeasureError, match="same levels"):
+        measure.largest_difference([0.7, 0.8], [1, 2], [0.7, 0.81], [1, 2])

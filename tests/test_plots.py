@@ -125,3 +125,11 @@ def test_leaking_record_is_not_plotted(plots, tmp_path):
         plots.main(["--only", "spectrum", "--spectrum", str(tmp_path / "record.txt"),
                     "--output", str(tmp_path)])
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_ugf_lines_with_core_gm(plots, tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("# 0.20 V  33.00 MHz  150.0 uS\n# 0.80 V  31.00 MHz  148.2 uS\nmid_mhz = 31.000\n")
+    levels, frequencies = plots.read_ugf(path)
+    assert levels == pytest.approx([0.2, 0.8])
+    assert frequencies == pytest.approx([33e6, 31e6])

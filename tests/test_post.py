@@ -242,3 +242,230 @@ def test_noise_shares_must_add_up(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError, match="add up"):
         post.noise()
+
+
+# ------------------------------------------------------------------------------
+# Slew of the settle steps
+# ------------------------------------------------------------------------------
+def test_settle_slew_of_each_edge(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "settle.txt", settle_record())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.settle()
+    got = figures(capsys.readouterr().out)
+    # 10 to 90 % of a single pole takes ln(9) time constants
+    rise = 0.8 * 1.2 / (TAU * np.log(9)) * 1e-6
+    assert got["slew_rise_vus"] == pytest.approx(rise, rel=2e-3)
+    assert got["slew_fall_vus"] == pytest.approx(rise / 2, rel=2e-3)
+    assert got["slew_min_vus"] == got["slew_fall_vus"]
+
+
+def test_settle_slew_of_a_dead_buffer_is_zero(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "settle.txt", settle_record(offset=0.3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.settle()
+    assert figures(capsys.readouterr().out)["slew_min_vus"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Crossover and core transconductance
+# ------------------------------------------------------------------------------
+def write_complex_table(path, scale, columns):
+    """A wrdata table in which each complex vector takes two columns of one name."""
+    names, data = [scale[0]], [scale[1]]
+    for name, values in columns.items():
+        names += [name, name]
+        data += [np.real(values), np.imag(values)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack(data), fmt="%.12e")
+
+
+def write_ugf_tables(folder, crossover, gm, skip=()):
+    """One table for each level of the deck, a single-pole loop crossing at crossover(level)."""
+    frequency = np.logspace(5, 9, 161)
+    for level in post.UGF_LEVELS_MV:
+        if level in skip:
+            continue
+        gain = crossover(level) / (1j * frequency)
+        write_complex_table(folder / f"ugf_{level}.txt", ("frequency", frequency),
+                            {"v(vout)": -gain, "v(fb)": np.ones_like(frequency) + 0j,
+                             "i(vgmsink)": np.full_like(frequency, -gm(level)) + 0j})
+
+
+def test_ugf_window_and_routing_skew(tmp_path, monkeypatch, capsys):
+    # the P pair alone sees a crossover 10 % higher for the same Gm
+    crossover = {200: 33e6, 800: 31e6, 1400: 30e6}
+    write_ugf_tables(tmp_path, lambda level: crossover.get(level, 31.5e6),
+                     lambda level: 150e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.ugf()
+    got = figures(capsys.readouterr().out)
+    assert got["levels"] == len(post.UGF_LEVELS_MV) == 57
+    assert got["mid_mhz"] == pytest.approx(31.0, rel=1e-4)
+    assert got["min_mhz"] == pytest.approx(30.0, rel=1e-4)
+    assert got["max_mhz"] == pytest.approx(33.0, rel=1e-4)
+    assert got["gm_p_us"] == pytest.approx(150.0)
+    assert got["routing_skew_pct"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_ugf_skew_follows_gm(tmp_path, monkeypatch, capsys):
+    # crossover in proportion to Gm is the same compensation for both pairs
+    write_ugf_tables(tmp_path, lambda level: 30e6 * (1 + level / 7000),
+                     lambda level: 150e-6 * (1 + level / 7000))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.ugf()
+    assert figures(capsys.readouterr().out)["routing_skew_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_ugf_missing_level_fails(tmp_path, monkeypatch):
+    write_ugf_tables(tmp_path, lambda level: 31e6, lambda level: 150e-6, skip=(870,))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="none at 0.87 V"):
+        post.ugf()
+
+
+def test_ugf_without_gm_fails(tmp_path, monkeypatch):
+    write_ugf_tables(tmp_path, lambda level: 31e6, lambda level: 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="no core transconductance"):
+        post.ugf()
+
+
+# ------------------------------------------------------------------------------
+# Tables written by the DC benches
+# ------------------------------------------------------------------------------
+def copy_case(cases, name, folder, as_name):
+    """A case table without its first line, which names the run that wrote it."""
+    text = (cases / name).read_text().split("\n", 1)[1]
+    (folder / as_name).write_text(text)
+
+
+def test_core_dc_of_a_recorded_run(cases, tmp_path, monkeypatch, capsys):
+    copy_case(cases, "core_dc_tt.txt", tmp_path, "core_dc.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.core_dc()
+    got = figures(capsys.readouterr().out)
+    assert got["load_swing_pct"] == pytest.approx(17.583, abs=1e-3)
+    assert got["branch_min_ua"] == pytest.approx(28.5124, abs=1e-4)
+
+
+def test_core_dc_needs_the_whole_sweep(cases, tmp_path, monkeypatch):
+    copy_case(cases, "core_dc_tt.txt", tmp_path, "core_dc.txt")
+    lines = (tmp_path / "core_dc.txt").read_text().splitlines()
+    (tmp_path / "core_dc.txt").write_text("\n".join(lines[:-5]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not 0.2 to 1.4 V"):
+        post.core_dc()
+
+
+def test_core_dc_buffer_not_following_fails(cases, tmp_path, monkeypatch):
+    copy_case(cases, "core_dc_tt.txt", tmp_path, "core_dc.txt")
+    data = post.read(tmp_path / "core_dc.txt")
+    data["v(vout)"] = np.full_like(data["v(vout)"], 1.7)
+    write_table(tmp_path / "core_dc.txt", data)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not working"):
+        post.core_dc()
+
+
+def test_handover_of_a_recorded_run(cases, tmp_path, monkeypatch, capsys):
+    copy_case(cases, "handover_up_ss_cold.txt", tmp_path, "handover_up.txt")
+    copy_case(cases, "handover_down_ss_cold.txt", tmp_path, "handover_down.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.handover()
+    got = figures(capsys.readouterr().out)
+    # four currents at 21 levels in each direction, and the two summaries
+    assert len(got) == 4 * 21 * 2 + 2
+    up = post.read(tmp_path / "handover_up.txt")
+    assert got["ntail_up_800mv_ua"] == pytest.approx(up["ntail"][10] * 1e6, abs=1e-4)
+    assert got["fpd_down_700mv_ua"] > 0
+    assert got["tail_max_ratio"] >= 1
+    assert got["hysteresis_ua"] >= 0
+
+
+def test_handover_sweeps_must_hold_the_same_levels(cases, tmp_path, monkeypatch):
+    copy_case(cases, "handover_up_ss_cold.txt", tmp_path, "handover_up.txt")
+    copy_case(cases, "handover_up_ss_cold.txt", tmp_path, "handover_down.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="0.9 to 0.7 V"):
+        post.handover()
+
+
+# ------------------------------------------------------------------------------
+# In-range steps
+# ------------------------------------------------------------------------------
+def inrange_record(tau=TAU, offset=0.0):
+    time = np.linspace(0, 5.5e-6, 55001)
+    source = np.full_like(time, 0.75)
+    cs = np.full_like(time, 0.75 + offset)
+    for step, end, before, after in post.INRANGE_STEPS:
+        inside = (time >= step) & (time < end + (end == 5.5e-6))
+        source[inside] = after
+        cs[inside] = after + offset + (before - after) * np.exp(-(time[inside] - step) / tau)
+    # the set-up step from 0.75 to 0.6 V before the second pair
+    setup = (time >= 2.5e-6) & (time < 3.5e-6)
+    source[setup] = 0.6
+    cs[setup] = 0.6 + offset + 0.15 * np.exp(-(time[setup] - 2.5e-6) / tau)
+    return {"time": time, "v(cs)": cs, "v(src)": source, "v(vout)": cs}
+
+
+def test_inrange_takes_the_largest_step(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "inrange.txt", inrange_record(tau=20e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.inrange()
+    got = figures(capsys.readouterr().out)
+    assert got["error_mv"] == pytest.approx(400 * np.exp(-100e-9 / 20e-9), rel=2e-3)
+
+
+def test_inrange_flags_a_dead_buffer(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "inrange.txt", inrange_record(offset=0.2))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.inrange()
+    assert figures(capsys.readouterr().out)["error_mv"] == post.DEAD
+
+
+def test_inrange_other_schedule_fails(tmp_path, monkeypatch):
+    record = inrange_record()
+    record["v(src)"] = np.where(record["time"] >= 3.5e-6, 0.9, record["v(src)"])
+    write_table(tmp_path / "inrange.txt", record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not at 1.00 V"):
+        post.inrange()
+
+
+# ------------------------------------------------------------------------------
+# Device currents on full-scale steps
+# ------------------------------------------------------------------------------
+def step_currents_record(dip=None):
+    record = settle_record()
+    time = record["time"]
+    record = {"time": time, "v(src)": record["v(src)"], "v(vout)": record["v(vout)"]}
+    for device in ("xco", "xci", "xfi1", "xfo1", "xbco", "xbci", "xbsi", "xbso"):
+        record[f"branch_{device}"] = np.full_like(time, 30e-6)
+    record["out_pmos"] = np.full_like(time, 100e-6)
+    record["out_nmos"] = np.full_like(time, 115e-6)
+    if dip:
+        column, at, least = dip
+        record[column] = record[column] - (record[column][0] - least) * np.exp(-((time - at) / 5e-9) ** 2)
+    return record
+
+
+@pytest.mark.parametrize("column, figure", [("branch_xbci", "least_branch_ua"),
+                                            ("out_nmos", "least_output_ua")])
+def test_step_currents_least_in_either_step(tmp_path, monkeypatch, capsys, column, figure):
+    write_table(tmp_path / "step_currents.txt", step_currents_record((column, 2.52e-6, -0.4e-6)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.step_currents()
+    got = figures(capsys.readouterr().out)
+    assert got[figure] == pytest.approx(-0.4, abs=1e-3)
+    other = {"least_branch_ua": "least_output_ua", "least_output_ua": "least_branch_ua"}[figure]
+    assert got[other] == pytest.approx(30.0 if other == "least_branch_ua" else 100.0)
+
+
+def test_step_currents_of_a_dead_buffer_fail(tmp_path, monkeypatch):
+    record = step_currents_record()
+    record["v(vout)"] = record["v(vout)"] + 0.3
+    write_table(tmp_path / "step_currents.txt", record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not working"):
+        post.step_currents()
