@@ -18,14 +18,14 @@
 xbrc  BRN  TREF VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two trim units, 2 uA
 xbrd  BRN  BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbrs  PF   BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 uA
-xpfd  PF   PF   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fold-source density
+xpfd  PF   PF   VDD  VDD  sky130_fd_pr__pfet_01v8     w=14.2  l=2    nf=1 ad=4.12 as=4.12 pd=29.0 ps=29.0  $ fold-source density
 xpfp  PF   PD_B VDD  VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Top fold sources and fold-away devices
 * ------------------------------------------------------------------------------
-xfi1  DN2  PF   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=27    l=1    nf=4 ad=3.92 as=5.87 pd=28.16 ps=42.24  $ 27 uA
-xfo1  DN1  PF   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=27    l=1    nf=4 ad=3.92 as=5.87 pd=28.16 ps=42.24
+xfi1  DN2  PF   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9  $ 27 uA, regular Vt and 192 um2 for offset
+xfo1  DN1  PF   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9
 xtd   NT   NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half a fold-away device
 xfa1  DN1  NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9  $ half the N tail
 xfa2  DN2  NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9
