@@ -4,7 +4,8 @@ summing stage saturation margin over the input range
 * ==============================================================================
 * The whole follower runs closed loop into the sampling load, so every
 * summing device sees its real neighbours.
-.include $ROOT/circuit/dhatu.spice
+* Device probes need the schematic core, which the extracted cell core is not.
+.include $ROOT/benches/schematic_core.spice
 .include $ROOT/benches/loads.spice
 
 .option num_threads=1 reltol=1e-4 vntol=1e-7
@@ -16,29 +17,35 @@ ven   en 0 {vdd}
 vtm   tm 0 0
 vclk  clk 0 0
 xtrim vdd 0 t0 t1 t2 t3 t4 t5 trimword code=32
-xdut  vdd 0 vin vout en tm t0 t1 t2 t3 t4 t5 tbv tbi clk rdy dhatu
+xdut  vdd 0 vin vout vout en tm t0 t1 t2 t3 t4 t5 tbv tbi clk rdy amplifier_schematic
 xsamp vdd 0 vout cs vdd sampler
 xbus  tbv tbi busidle
 
 .control
-set pfets = ( xtd xfi1 xfo1 xci xco xcsd xsr2 xsd1 xsd4 xsd5 )
-set nlvts = ( xbci xbco xsr1 )
-set nfets = ( xbsi xbso xcsk xsr3 xsd2 xsd3 )
-save v(vdd) v(vin) v(vout) v(xdut.xamp.gp) v(xdut.xamp.gn)
+set plvts = ( xci xco xcsd xbrc )
+set pfets = ( xfi1 xfo1 xpfd xtd xfa1 xfa2 )
+set nlvts = ( xbci xbco )
+set nfets = ( xbsi xbso xcsk xbrd xbrs xgd xga1 xga2 )
+save v(vdd) v(vin) v(vout) v(xdut.gp) v(xdut.gn)
+foreach dev $plvts
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
+end
 foreach dev $pfets
-  save @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]
-  save @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  save @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8[vds]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8[id]
 end
 foreach dev $nlvts
-  save @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
-  save @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  save @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
 end
 foreach dev $nfets
-  save @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8[vds]
-  save @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8[id]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8[id]
 end
 
 dc vsrc 0.2 1.4001 0.02
@@ -48,8 +55,23 @@ dc vsrc 0.2 1.4001 0.02
 * ------------------------------------------------------------------------------
 let worst = 1
 set worst_dev = none
+foreach dev $plvts
+  set name = @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8_lvt
+  let margin   = abs({$name}[vds]) - abs({$name}[vdsat])
+  let current  = abs({$name}[id])
+  let least    = vecmin(margin)
+  let at       = vecmax((margin le least) * v(vin))
+  let imax     = vecmax(current)*1e6
+  let least_mv = least*1000
+  echo "margin_$dev = $&least_mv"
+  echo "  $dev: least at vin $&at V, current up to $&imax uA"
+  if least < worst
+    let worst = least
+    set worst_dev = $dev
+  end
+end
 foreach dev $pfets
-  set name = @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8_lvt
+  set name = @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8
   let margin   = abs({$name}[vds]) - abs({$name}[vdsat])
   let current  = abs({$name}[id])
   let least    = vecmin(margin)
@@ -64,7 +86,7 @@ foreach dev $pfets
   end
 end
 foreach dev $nlvts
-  set name = @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8_lvt
+  set name = @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8_lvt
   let margin   = abs({$name}[vds]) - abs({$name}[vdsat])
   let current  = abs({$name}[id])
   let least    = vecmin(margin)
@@ -79,7 +101,7 @@ foreach dev $nlvts
   end
 end
 foreach dev $nfets
-  set name = @m.xdut.xamp.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8
+  set name = @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__nfet_01v8
   let margin   = abs({$name}[vds]) - abs({$name}[vdsat])
   let current  = abs({$name}[id])
   let least    = vecmin(margin)
@@ -95,11 +117,11 @@ foreach dev $nfets
 end
 
 * Where the output gates sit: the headroom the summing stage works in
-let vsg_out  = v(vdd) - v(xdut.xamp.gp)
-let gp_gn    = v(xdut.xamp.gp) - v(xdut.xamp.gn)
+let vsg_out  = v(vdd) - v(xdut.gp)
+let gp_gn    = v(xdut.gp) - v(xdut.gn)
 let vsg_mv   = vecmin(vsg_out)*1000
 let gpgn_mv  = vecmin(gp_gn)*1000
-let gn_mv    = vecmin(v(xdut.xamp.gn))*1000
+let gn_mv    = vecmin(v(xdut.gn))*1000
 echo "out_vsg_min_mv = $&vsg_mv"
 echo "gp_gn_min_mv = $&gpgn_mv"
 echo "gn_min_mv = $&gn_mv"

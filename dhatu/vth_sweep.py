@@ -1,0 +1,162 @@
+# ==============================================================================
+# vth_sweep.py  INL from a 1 mV threshold step, one device at a time
+# ==============================================================================
+"""Command bench for the sign-off tool.
+
+Each listed device of the core gets a 0 V source in series with its gate.
+One at a time, the source is set to 1 mV and the follower is swept over the
+input range with the sampling load. The change of the error VOUT - VIN is
+fitted by an offset, a gain and the trim's own shape (the change that one
+trim code makes), and what is left is that device's INL after trim. Its
+threshold sigma from the kit's mismatch coefficients scales it to an INL
+sigma, and the root sum of squares over the devices is printed as
+sigma_inl_mv.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dhatu import measure, trim
+from dhatu.ngshared import Spice
+
+ROOT = Path(__file__).resolve().parent.parent
+SWEEP = (0.2, 1.4, 0.05)
+STEP = 1e-3
+CODE = 32
+
+# mV um, from the kit's mismatch coefficients
+PELGROM = {
+    "sky130_fd_pr__nfet_01v8":     3.4,
+    "sky130_fd_pr__nfet_01v8_lvt": 5.5,
+    "sky130_fd_pr__pfet_01v8":     5.9,
+    "sky130_fd_pr__pfet_01v8_lvt": 13.9,
+}
+
+DEVICES = {
+    "input_pairs": ("xmn1", "xmn2", "xmp1", "xmp2"),
+    "summing": ("xfi1", "xfo1", "xfa1", "xfa2", "xga1", "xga2",
+                "xci", "xco", "xbci", "xbco", "xbsi", "xbso"),
+}
+
+BENCH = """\
+* threshold step bench netlist
+.include {header}
+.include {cells}
+.include {folder}/schematic_core.spice
+.include {root}/benches/loads.spice
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
+vdd   vdd 0 {{vdd}}
+vsrc  src 0 0.8
+rsrc  src vin 1k
+ven   en 0 {{vdd}}
+vtm   tm 0 0
+vclk  clk 0 0
+vt0   t0 0 {{b0*vdd}}
+vt1   t1 0 {{b1*vdd}}
+vt2   t2 0 {{b2*vdd}}
+vt3   t3 0 {{b3*vdd}}
+vt4   t4 0 {{b4*vdd}}
+vt5   t5 0 {{b5*vdd}}
+xdut  vdd 0 vin vout vout en tm t0 t1 t2 t3 t4 t5 tbv tbi clk rdy amplifier_schematic
+xsamp vdd 0 vout cs vdd sampler
+xbus  tbv tbi busidle
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"vth_sweep: {name} is not set; run this through the sign-off tool")
+    return value
+
+
+def with_gate_sources(text, names):
+    """Netlist text with a 0 V source in the gate of each named device.
+
+    Returns the text and, for each device, its gate area in um2 and model."""
+    found = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0] not in names:
+            continue
+        name, drain, gate, source, body, model = fields[:6]
+        width = float(re.search(r"\bw=([0-9.]+)", line).group(1))
+        length = float(re.search(r"\bl=([0-9.]+)", line).group(1))
+        fields[2] = f"{gate}_{name}"
+        lines[index] = " ".join(fields) + f"\nvth_{name} {gate}_{name} {gate} dc 0"
+        found[name] = (width * length, model)
+    missing = set(names) - set(found)
+    if missing:
+        raise SystemExit(f"vth_sweep: not in the netlist: {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n", found
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    cells = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+
+    devices = {}
+    for block, names in DEVICES.items():
+        text, found = with_gate_sources((ROOT / "circuit" / f"{block}.spice").read_text(), names)
+        (folder / f"{block}.spice").write_text(text)
+        for name, (area, model) in found.items():
+            devices[name] = (block, area, model)
+
+    wrapper = (ROOT / "benches" / "schematic_core.spice").read_text()
+    wrapper = wrapper.replace("$ROOT/circuit/input_pairs.spice", str(folder / "input_pairs.spice"))
+    wrapper = wrapper.replace("$ROOT/circuit/summing.spice", str(folder / "summing.spice"))
+    (folder / "schematic_core.spice").write_text(wrapper)
+
+    netlist = folder / "vth_sweep.sp"
+    netlist.write_text(BENCH.format(header=header, cells=cells, folder=folder, root=ROOT))
+    spice = Spice(netlist, log=folder / "vth_sweep.log")
+
+    def sweep():
+        spice.command(f"dc vsrc {SWEEP[0]} {SWEEP[1] + SWEEP[2] / 2} {SWEEP[2]}")
+        vin = np.asarray(spice.vector("v(vin)"))
+        return vin, np.asarray(spice.vector("v(vout)")) - vin
+
+    vin, base = sweep()
+    changes = {}
+    for name, (block, _, _) in devices.items():
+        instance = "xpairs" if block == "input_pairs" else "xsum"
+        source = f"v.xdut.xcore.{instance}.vth_{name}"
+        spice.command(f"alter {source} dc = {-STEP}")
+        changes[name] = sweep()[1] - base
+        spice.command(f"alter {source} dc = 0")
+
+    # reset restores every source, so the trim's shape comes last
+    for bit, level in enumerate(trim.code_bits(CODE + 1)):
+        spice.command(f"alterparam b{bit}={level}")
+    spice.command("reset")
+    shape = sweep()[1] - base
+    spice.close()
+    basis = np.column_stack((np.ones_like(vin), vin, shape))
+
+    total = 0.0
+    rows = []
+    for name, (_, area, model) in devices.items():
+        fit, *_ = np.linalg.lstsq(basis, changes[name], rcond=None)
+        left = changes[name] - basis @ fit
+        per_mv = measure.endpoint_inl(vin, vin + left) / STEP
+        sigma_vth = PELGROM[model] / np.sqrt(area)
+        share = per_mv * sigma_vth
+        total += share ** 2
+        rows.append((name, per_mv, sigma_vth, share))
+
+    for name, per_mv, sigma_vth, share in sorted(rows, key=lambda row: -row[3]):
+        print(f"# {name:5s} {per_mv:8.4f} mV/mV  sigma_vth {sigma_vth:6.3f} mV  "
+              f"inl sigma {share:7.4f} mV", file=sys.stderr)
+        print(f"inl_per_mv_{name} = {per_mv:.5f}")
+    print(f"sigma_inl_mv = {np.sqrt(total):.5f}")
+
+
+if __name__ == "__main__":
+    main()
