@@ -23,12 +23,12 @@ xsamp vaux 0 vout cs vaux sampler
 xbus  tbv tbi busidle
 
 * Newton from a zero start fails at every input level, and ngspice then
-* falls back on gmin stepping. The output, the bias lines and the summing
-* stage's mirror and cascode gate lines are seeded near their levels so
-* that the operating point converges directly.
+* falls back on gmin stepping. The output, the output gates and the bias
+* lines are seeded near their levels so that the operating point converges
+* directly. Only nets of the top cells are named, because the drawn core
+* keeps no inner net names.
 .nodeset v(vout)={vin} v(xdut.xamp.gp)={vdd-0.72} v(xdut.xamp.gn)=0.62
 + v(xdut.xamp.nb)=0.76 v(xdut.xamp.nc)=0.95 v(xdut.xamp.pb)={vdd-0.83} v(xdut.xamp.pc)={vdd-0.77}
-+ v(xdut.xamp.xcore.xsum.bi)=0.82 v(xdut.xamp.xcore.xsum.pcs)={vdd-0.93}
 
 .control
 set wr_singlescale

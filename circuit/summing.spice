@@ -18,14 +18,14 @@
 xbrc  BRN  TREF VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two trim units, 2 uA
 xbrd  BRN  BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbrs  PF   BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 uA
-xpfd  PF   PF   VDD  VDD  sky130_fd_pr__pfet_01v8     w=14.2  l=2    nf=1 ad=4.12 as=4.12 pd=29.0 ps=29.0  $ fold-source density
+xpfd  PF   PF   SPF  VDD  sky130_fd_pr__pfet_01v8     w=14.2  l=2    nf=1 ad=4.12 as=4.12 pd=29.0 ps=29.0  $ fold-source density
 xpfp  PF   PD_B VDD  VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Top fold sources and fold-away devices
 * ------------------------------------------------------------------------------
-xfi1  DN2  PF   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9  $ 27 uA, regular Vt and 192 um2 for offset
-xfo1  DN1  PF   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9
+xfi1  DN2  PF   SFI  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9  $ 27 uA, regular Vt and 192 um2 for offset
+xfo1  DN1  PF   SFO  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9
 xtd   NT   NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half a fold-away device
 xfa1  DN1  NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9  $ half the N tail
 xfa2  DN2  NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9
@@ -35,6 +35,14 @@ xfa2  DN2  NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.
 * fold-away current for 50 ns at ss_cold. The fold-away devices return twice
 * the keep-alive to each fold node, which the fold sources give up.
 xnk   NT   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keep-alive, quarter unit
+
+* Fold-source degeneration
+* A 0.13 V drop cuts the fold sources' current mismatch and noise to a
+* third. The fold-away devices are left without it: degenerated the same way,
+* they made the crossover step jump by 38 mV between neighbouring trim codes.
+xrfi  VDD  SFI  VSS  sky130_fd_pr__res_high_po w=1    l=14.7   $ 5 kohm
+xrfo  VDD  SFO  VSS  sky130_fd_pr__res_high_po w=1    l=14.7
+xrpf  VDD  SPF  VSS  sky130_fd_pr__res_high_po w=0.35 l=31     $ 34 kohm, 6.75 times xrfo
 
 * ------------------------------------------------------------------------------
 * Top cascodes
@@ -49,7 +57,12 @@ xco   GP   PCS  DN1  VDD  sky130_fd_pr__pfet_01v8_lvt w=128   l=1    nf=16 ad=18
 * ------------------------------------------------------------------------------
 xcsk  PCS NB   VSS VSS sky130_fd_pr__nfet_01v8     w=4   l=2   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit sink, 10 uA
 xcsd  PCS PCS  PCSR VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9  as=2.9  pd=20.6 ps=20.6
-xcsr  VDD PCSR VSS sky130_fd_pr__res_high_po w=0.35 l=31                                                 $ 34 kohm
+* The resistor sets the drop where it is smallest (ss_cold) and the output
+* PMOS replica clamps it where the output PMOS needs the least Vsg (ff_hot),
+* so xco stays out of triode at ff_hot and the fold sources keep 0.25 V at
+* ss_cold.
+xcsr  VDD PCSR VSS sky130_fd_pr__res_high_po w=0.35 l=56.5                                               $ 62 kohm
+xcsq  PCSR PCSR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ output PMOS replica
 
 * Sleep
 * VOUT is parked at VDD, which holds the P pair's clamp follower on, so
