@@ -22,10 +22,10 @@ xsamp vdd 0 vout cs vdd sampler
 xbus  tbv tbi busidle
 
 .control
-set plvts = ( xci xco xcsd xbrc )
-set pfets = ( xfi1 xfo1 xpfd xtd xfa1 xfa2 )
+set plvts = ( xci xco xcsd xcsq xbrc xfi1 xfo1 xpfd xpk )
+set pfets = ( xtd xfa1 xfa2 )
 set nlvts = ( xbci xbco )
-set nfets = ( xbsi xbso xcsk xbrd xbrs xgd xga1 xga2 )
+set nfets = ( xbsi xbso xcsk xbrd xbrs xgd xga1 xga2 xnk )
 save v(vdd) v(vin) v(vout) v(xdut.gp) v(xdut.gn)
 foreach dev $plvts
   save @m.xdut.xcore.xsum.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]

@@ -91,7 +91,7 @@ xnctrlb    GP       NCTRL    NSPLIT   VSS      sky130_fd_pr__nfet_01v8_lvt w=16 
 * ------------------------------------------------------------------------------
 * PMOS translinear stack
 * ------------------------------------------------------------------------------
-xpstack01  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1  $ 8 xpout fingers at 10 uA
+xpstack01  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1  $ nine fingers set the output quiescent current
 xpstack02  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack03  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1
 xpstack04  PSTACK   PSTACK   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  ad=0.435 as=0.435 pd=3.58  ps=3.58  nf=1

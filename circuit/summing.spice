@@ -2,8 +2,8 @@
 * summing.spice  folded-cascode summing stage with crossover trim
 * ==============================================================================
 * Every load carries a fixed current. The part of each fold current that
-* follows a tail is supplied by fold-away devices (xfa, xga) mirrored from an
-* eighth copy of that tail (NT, PT), so the fold sources and the bottom
+* follows a tail is supplied by fold-away devices (xfa, xga) mirrored from a
+* quarter copy of that tail (NT, PT), so the fold sources and the bottom
 * mirror see only the branch current.
 
 .subckt summing VDD VSS PD PD_B DN1 DN2 DP1 DP2 NT PT NB PB NC PCTRL NCTRL TREF TRIM0
@@ -13,27 +13,29 @@
 * Branch current
 * ------------------------------------------------------------------------------
 * The branch current is also the slew current of each output gate, so it is
-* taken from the trim reference, which holds within 10 % over the corners,
-* and not from the tails' reference.
+* taken from the trim reference and not from the tails' reference. The fold
+* sources' gate line swings 0.9 V at wake-up, which the 8 uA sink covers
+* within the wake time at ss_cold.
 xbrc  BRN  TREF VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two trim units, 2 uA
 xbrd  BRN  BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbrs  PF   BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=2     l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 uA
-xpfd  PF   PF   SPF  VDD  sky130_fd_pr__pfet_01v8     w=14.2  l=2    nf=1 ad=4.12 as=4.12 pd=29.0 ps=29.0  $ fold-source density
+xbrs  PF   BRN  VSS  VSS  sky130_fd_pr__nfet_01v8     w=4     l=2    nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 8 uA
+xpfd  PF   PF   SPF  VDD  sky130_fd_pr__pfet_01v8_lvt w=28    l=2    nf=2 ad=4.06 as=8.12 pd=29.16 ps=58.32  $ fold-source density
 xpfp  PF   PD_B VDD  VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Top fold sources and fold-away devices
 * ------------------------------------------------------------------------------
-xfi1  DN2  PF   SFI  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9  $ 27 uA, regular Vt and 192 um2 for offset
-xfo1  DN1  PF   SFO  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9
+xfi1  DN2  PF   SFI  VDD  sky130_fd_pr__pfet_01v8_lvt w=96    l=2    nf=4 ad=13.9 as=20.9 pd=97.16 ps=145.7  $ 27 uA, 192 um2 for offset; regular Vt needs a 1.4 V gate swing at ss_cold, too slow to wake
+xfo1  DN1  PF   SFO  VDD  sky130_fd_pr__pfet_01v8_lvt w=96    l=2    nf=4 ad=13.9 as=20.9 pd=97.16 ps=145.7
 xtd   NT   NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half a fold-away device
 xfa1  DN1  NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9  $ half the N tail
 xfa2  DN2  NT   VDD  VDD  sky130_fd_pr__pfet_01v8     w=96    l=2    nf=8 ad=13.9 as=17.4 pd=98.32 ps=122.9
 * Keep-alive
-* Each tail copy line keeps a quarter unit when its tail is off, so a step
-* moves NT or PT by about 0.1 V and not the 0.4 V that left DN1 without its
-* fold-away current for 50 ns at ss_cold. The fold-away devices return twice
-* the keep-alive to each fold node, which the fold sources give up.
+* Each tail copy line keeps a quarter unit when its tail is off, less the
+* copy's own drive past zero (0.6 uA left at ss_cold), so a step moves NT by
+* about 0.17 V and not the 0.4 V that left DN1 without its fold-away current
+* for 50 ns at ss_cold. The fold-away devices return twice the keep-alive to
+* each fold node, which the fold sources give up.
 xnk   NT   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keep-alive, quarter unit
 
 * Fold-source degeneration
@@ -42,7 +44,7 @@ xnk   NT   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=2    nf=1 ad=0.2
 * they made the crossover step jump by 38 mV between neighbouring trim codes.
 xrfi  VDD  SFI  VSS  sky130_fd_pr__res_high_po w=1    l=14.7   $ 5 kohm
 xrfo  VDD  SFO  VSS  sky130_fd_pr__res_high_po w=1    l=14.7
-xrpf  VDD  SPF  VSS  sky130_fd_pr__res_high_po w=0.35 l=31     $ 34 kohm, 6.75 times xrfo
+xrpf  VDD  SPF  VSS  sky130_fd_pr__res_high_po w=1    l=49.6   $ 16.9 kohm, 3.4 times xrfo
 
 * ------------------------------------------------------------------------------
 * Top cascodes
@@ -62,7 +64,7 @@ xcsd  PCS PCS  PCSR VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9  as=2
 * so xco stays out of triode at ff_hot and the fold sources keep 0.25 V at
 * ss_cold.
 xcsr  VDD PCSR VSS sky130_fd_pr__res_high_po w=0.35 l=56.5                                               $ 62 kohm
-xcsq  PCSR PCSR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ output PMOS replica
+xcsq  PCSR PCSR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=39 l=1.5 nf=26 ad=5.66 as=6.09 pd=46.5 ps=50.1  $ output PMOS replica, its 1.5 um fingers
 
 * Sleep
 * VOUT is parked at VDD, which holds the P pair's clamp follower on, so
@@ -79,10 +81,17 @@ xbci  BI   NC   DP2  VSS  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.5  nf=2 ad=3.4
 xbco  GN   NC   DP1  VSS  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.5  nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xbsi  DP2  BI   SBI  VSS  sky130_fd_pr__nfet_01v8     w=12    l=0.75 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ 32 uA
 xbso  DP1  BI   SBO  VSS  sky130_fd_pr__nfet_01v8     w=12    l=0.75 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xgd   PT   PT   SGD  VSS  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ half a fold-away device
-xga1  DP1  PT   SG1  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half the P tail
-xga2  DP2  PT   SG2  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74
-xpk   PT   PB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keep-alive, quarter unit
+xgd   PTI  PTI  SGD  VSS  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ half a fold-away device
+xga1  DP1  PTI  SG1  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half the P tail
+xga2  DP2  PTI  SG2  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74
+xpk   PTI  PB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keep-alive, quarter unit
+
+* Sleep
+* The P tail copies leak about 0.3 uA into PT at ff_hot, which xga1 would
+* copy twice over out of DP1, fed by the P pair that the parked VOUT holds
+* on. The copies are cut from the fold-away diode and PTI is held at VSS.
+xpts  PT   PD_B PTI  VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptp  PTI  PD   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Degeneration, 0.15 V at the branch current and at the largest fold-away
 * current, so the loads' noise and mismatch fall without leaving saturation

@@ -33,10 +33,9 @@ ppair          -                quad xmp1 xmp2 xrt1 xrt2
 foldaway_n     -                centroid xgd xga1 xga2
 mirror         -                centroid xbsi xbso
 mirror_cascode -                chain xbip | centroid xbci xbco
-cascode        -                quad xci xco
-npair          -                quad xmn1 xmn2
-source         -                centroid xpfd xfi1 xfo1
-fold           -                centroid xtd xfa1 xfa2
+cascode        -                centroid xci xco
+npair          -                centroid xmn1 xmn2
+fold           -                centroid xtd xfa1 xfa2 | centroid xpfd xfi1 xfo1
 fold_degeneration -             chain xrfi xrfo xrpf
 pmos           p-rail           centroid xfnd xbp xsn xnt2 xpt1 | chain xtp xpt0 xrpt xfpk1 xfpk2
 trim_switch    -                chain xi0n xi1n xi2n xi3n xi4n xi5n | chain xi0p xi1p xi2p xi3p xi4p xi5p xa0s xb0s xa1s xb1s xa2s xb2s xa3s xb3s xa4s xb4s xa5s xb5s
