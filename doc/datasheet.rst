@@ -663,9 +663,10 @@ DRC (the kit's KLayout deck and Magic) and LVS (Magic and Netgen), and its
 capacitance-only extraction replaces the schematic in every whole-circuit
 bench.
 
-Each matched group from the P pair to the fold-away sources has a row of its
-own, centred on the core, so the fold and mirror nets climb through
-neighbouring rows on one short trunk each. Their drain and source columns
+Each matched group from the P pair to the top cascodes has a row of its
+own, centred on the core, and the fold sources share the top row with the
+fold-away sources, so the fold and mirror nets climb through neighbouring
+rows on one short trunk each. Their drain and source columns
 are joined by a met2 line over the strip itself. The wire capacitance of
 these nets is listed below, summed over every capacitor on the net in the
 extracted netlist of ``signoff run signoff/core.toml`` (device junctions
@@ -674,13 +675,13 @@ are not in it).
 =====  ============  ==========================================
 Net    Wire (fF)     Largest part
 =====  ============  ==========================================
-DN1    42.4          10.1 fF to VDD (the fold devices' n-well)
-DN2    43.7          9.1 fF to VDD
-DP1    28.4          5.5 fF to DP2
-DP2    29.2          5.5 fF to DP1
-BI     35.4          7.8 fF to VSS
-GP     15.9          5.7 fF to PCS
-GN     2.4           0.9 fF to DP1
+DN1    47.7          10.4 fF to VDD (the fold devices' n-well)
+DN2    47.3          9.6 fF to VDD
+DP1    27.5          5.4 fF to DP2
+DP2    27.6          5.4 fF to DP1
+BI     27.9          5.9 fF to PCS
+GP     14.0          6.2 fF to PCS
+GN     2.1           0.9 fF to DP1
 =====  ============  ==========================================
 
 .. image:: plots/core_layout.png

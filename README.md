@@ -9,10 +9,14 @@ quiescent current to two test-bus lines for the production tester.
 
 Complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs are held at
 constant transconductance by current switches and 3x mirrors. Each switch
-senses the input in a replica pair of its own, so the two handovers can
-never form a loop. A folded-cascode stage sums the four drain currents and
-carries a 6-bit crossover trim, and a class-AB push-pull stage with a
-translinear driver and Miller compensation drives the load.
+senses the input in a replica pair of its own, so neither handover feeds
+the other; a DC sweep at ss_cold through both handovers, up and down,
+shows no hysteresis (handover bench). A folded-cascode stage sums the four
+drain currents and carries a 6-bit crossover trim. Its loads carry fixed
+currents, because the part of each fold current that follows a tail is
+folded away by devices mirrored from a copy of that tail. A class-AB
+push-pull stage with a translinear driver and split Miller compensation
+drives the load.
 
 ```
             VDD
@@ -158,14 +162,17 @@ rows, islands and their order, and a device that it does not name goes to a
 default row by polarity and body. `make layout` draws it, `make layout-plot`
 renders doc/plots/core_layout.png, and `layout/core.py --plan` prints each
 island's finger order. The rows keep the fold and mirror nets short. From
-the P pair up to the fold-away sources each matched group has a row of its
-own, centred on the core: P pair, fold-away sinks, bottom mirror, bottom
-cascodes, top cascodes, N pair, fold sources and fold-away sources. The
+the P pair up to the N pair each matched group has a row of its own,
+centred on the core: P pair, fold-away sinks, bottom mirror, bottom
+cascodes, top cascodes and N pair. The fold-away and fold sources share
+the top row, and every net of the fold nodes and the mirror gate carries
+under 50 fF of wire (datasheet, section 12). The
 diffusion columns of DN1, DN2, DP1, DP2, BI, GP and GN are joined by a met2
 line over their own strip instead of straps out to the tracks, and each of
 these nets climbs through its neighbouring rows on one met3 trunk with no
-other trunk beside it. The degeneration resistors lie in a row under the P
-pair. Dummies take a diffusion of their own on the body, shared diffusion
+other trunk beside it. The bottom degeneration resistors lie in a row
+under the P pair and the fold-source resistors in a row above the fold
+sources. Dummies take a diffusion of their own on the body, shared diffusion
 goes to drains first, and single-finger diodes tie their gates in li.
 `signoff run signoff/core.toml` judges the drawn core
 alone: DRC in the kit's KLayout deck and Magic, LVS, extraction, and the
