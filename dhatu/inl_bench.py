@@ -11,14 +11,13 @@ Prints `code = N`, `at_rail = 0 or 1` (the code is 0 or 63, so the trim
 range may not have reached), `step_mv = X` and `inl_mv = X`.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from dhatu import measure, trim
-from dhatu.ngshared import Spice
+from dhatu.ngshared import Spice, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH_VDD = 1.8
@@ -54,12 +53,6 @@ vhold hold 0 0.9
 """
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"inl: {name} is not set; run this through the sign-off tool")
-    return value
-
 
 TESTER = {"tm": 1, "rbus": "10meg", "rreplica": 1}
 IDLE = {"tm": 0, "rbus": "100meg", "rreplica": "100meg"}
@@ -78,11 +71,11 @@ def set_conditions(spice, vdd, temp, bus, code=None):
 
 
 def main():
-    header = environment("SIGNOFF_HEADER")
-    cells = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    temp = float(environment("SIGNOFF_TEMP"))
+    header = environment("SIGNOFF_HEADER", "inl")
+    cells = environment("SIGNOFF_NETLIST", "inl")
+    folder = Path(environment("SIGNOFF_DIR", "inl"))
+    vdd = float(environment("SIGNOFF_VDD", "inl"))
+    temp = float(environment("SIGNOFF_TEMP", "inl"))
 
     netlist = folder / "inl.sp"
     netlist.write_text(BENCH.format(header=header, cells=cells, root=ROOT))

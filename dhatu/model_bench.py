@@ -9,13 +9,12 @@ settling time of each step is printed, and the row takes the slower step,
 as the settle bench does.
 """
 
-import os
 from pathlib import Path
 
 import numpy as np
 
 from dhatu import fit, measure
-from dhatu.ngshared import Spice
+from dhatu.ngshared import Spice, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "dhatu.osdi"
@@ -127,12 +126,6 @@ def transistors(feedback=False):
 def model(feedback=False):
     return MODEL.format(feedback="fb" if feedback else "vout")
 
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model: {name} is not set; run this through the sign-off tool")
-    return value
 
 
 class Bench:
@@ -333,9 +326,9 @@ def settle(bench, name, dut, with_model, stimulus):
 
 
 def main():
-    header = environment("SIGNOFF_HEADER")
-    cells = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER", "model")
+    cells = environment("SIGNOFF_NETLIST", "model")
+    folder = Path(environment("SIGNOFF_DIR", "model"))
     bench = Bench(folder, header, cells)
 
     parameters, measured = fit_model(bench)

@@ -14,6 +14,14 @@ from pathlib import Path
 import numpy as np
 
 
+def environment(name, bench):
+    """A variable the sign-off tool sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{bench}: {name} is not set; run this through the sign-off tool")
+    return value
+
+
 class SpiceError(RuntimeError):
     """ngspice reported an error or could not be loaded."""
 

@@ -14,15 +14,14 @@ sigma_inl_mv. The top cascodes are left out, because a run with them gave
 under 0.003 mV of INL per mV.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dhatu import measure, trim
-from dhatu.ngshared import Spice
+from dhatu import measure
+from dhatu.ngshared import Spice, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.1, 1.2, 1.3, 1.4)
@@ -48,31 +47,20 @@ BENCH = """\
 .include {cells}
 .include {folder}/schematic_core.spice
 .include {root}/benches/loads.spice
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
+.param code={code}
 vdd   vdd 0 {{vdd}}
 vsrc  src 0 0.8
 rsrc  src vin 1k
 ven   en 0 {{vdd}}
 vtm   tm 0 0
 vclk  clk 0 0
-vt0   t0 0 {{b0*vdd}}
-vt1   t1 0 {{b1*vdd}}
-vt2   t2 0 {{b2*vdd}}
-vt3   t3 0 {{b3*vdd}}
-vt4   t4 0 {{b4*vdd}}
-vt5   t5 0 {{b5*vdd}}
+xtrim vdd 0 t0 t1 t2 t3 t4 t5 trimword code={{code}}
 xdut  vdd 0 vin vout vout en tm t0 t1 t2 t3 t4 t5 tbv tbi clk rdy amplifier_schematic
 xsamp vdd 0 vout cs vdd sampler
 xbus  tbv tbi busidle
 .end
 """
 
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"vth_sweep: {name} is not set; run this through the sign-off tool")
-    return value
 
 
 def with_gate_sources(text, names):
@@ -98,9 +86,9 @@ def with_gate_sources(text, names):
 
 
 def main():
-    header = environment("SIGNOFF_HEADER")
-    cells = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER", "vth_sweep")
+    cells = environment("SIGNOFF_NETLIST", "vth_sweep")
+    folder = Path(environment("SIGNOFF_DIR", "vth_sweep"))
 
     devices = {}
     for block, names in DEVICES.items():
@@ -115,7 +103,7 @@ def main():
     (folder / "schematic_core.spice").write_text(wrapper)
 
     netlist = folder / "vth_sweep.sp"
-    netlist.write_text(BENCH.format(header=header, cells=cells, folder=folder, root=ROOT))
+    netlist.write_text(BENCH.format(header=header, cells=cells, folder=folder, root=ROOT, code=CODE))
     spice = Spice(netlist, log=folder / "vth_sweep.log")
 
     # operating points at listed levels, denser through the handover
@@ -138,8 +126,7 @@ def main():
         spice.command(f"alter {source} dc = 0")
 
     # reset restores every source, so the trim's shape comes last
-    for bit, level in enumerate(trim.code_bits(CODE + 1)):
-        spice.command(f"alterparam b{bit}={level}")
+    spice.command(f"alterparam code={CODE + 1}")
     spice.command("reset")
     shape = sweep()[1] - base
     spice.close()

@@ -11,8 +11,7 @@ dhatu Rail-to-Rail ADC Driver
 dhatu is a unity-gain buffer that drives the 2 pF sampling capacitor of a
 10-bit SAR ADC on SKY130's 1.8 V devices. A full-scale step of 1.2 V from a
 1 kohm source settles on the sampling capacitor to half an LSB (0.59 mV)
-within 100 ns at typical and at fast and hot, but not yet at slow and cold
-(section 13). The input range is rail to rail in the sense of the
+within 100 ns at every corner (section 4). The input range is rail to rail in the sense of the
 ADC's range, 0.2 to 1.4 V, on a supply of 1.62 to 1.98 V from -40 to
 125 C. The buffer sleeps between conversion bursts, wakes within 1 us, and
 in test mode routes VOUT and a 1:50 replica of its output quiescent current
@@ -21,8 +20,10 @@ to two test-bus lines.
 The signal path has three stages. Complementary LVT input pairs are held at
 constant transconductance by current switches and 3x mirrors. A
 folded-cascode summing stage adds the four drain currents and carries the
-crossover trim. A class-AB push-pull output with a translinear driver and
-Miller compensation drives the load. A beta-multiplier bias with start-up
+crossover trim. Its loads carry fixed currents, because the part of each
+fold current that follows a tail is folded away by devices mirrored from a
+copy of that tail. A class-AB push-pull output with a translinear driver and
+split Miller compensation drives the load. A beta-multiplier bias with start-up
 feeds every block, and a small logic block decodes EN and TM and times the
 wake-up.
 
@@ -32,7 +33,7 @@ wake-up.
                 |
     VIN ---+---[ input pairs ]==DN1 DN2 DP1 DP2==>[ summing ]==GP GN==>[ output ]---+--- VOUT
            |    N pair, P pair                    folded cascodes      class AB    |
-           |    current switches                  slew boost           Miller caps |
+           |    current switches                  fold-away devices    Miller caps |
            |    3x mirrors                        trim DAC <- TRIM[5:0]     |       |
            |          ^                                 ^                   |       |
            +----------|------- VOUT, inverting input of both pairs ---------|-------+
@@ -136,9 +137,11 @@ TBV and holds TBI at 0.9 V.
 The figures below come from one ``signoff run signoff/dhatu.toml`` of this
 version. The core is the drawn layout with its capacitance extracted by
 Magic, and the bias, output stage, switches and logic are their
-schematics. The typical column is at tt, and the worst column gives the
-worst value over tt, ss_cold and ff_hot with its corner. The last column
-names the bench that printed the figure.
+schematics. The core_dc, handover, step_currents and vth_sweep benches
+read device currents inside the core and run its schematic instead. The
+typical column is at tt, and the worst column gives the worst value over
+tt, ss_cold and ff_hot with its corner. The last column names the bench
+that printed the figure.
 
 .. list-table::
    :header-rows: 1
@@ -152,87 +155,87 @@ names the bench that printed the figure.
      - Bench
    * - settling of a 1.2 V step at 100 ns
      - 0.59 mV max
-     - 0.312 mV
-     - 7.48 mV, ss_cold
-     - missed
+     - 0.222 mV
+     - 0.424 mV, ss_cold
+     - met
      - settle
    * - burst after wake, at tt
      - 0.59 mV max
-     - 0.419 mV
+     - 0.303 mV
      -
      - met
      - function
    * - burst after wake, every corner
      - 0.59 mV max
-     - 0.419 mV
-     - 0.419 mV, tt
+     - 0.303 mV
+     - 0.303 mV, tt
      - met
      - function
    * - wake-up error at 1 us
      - 0.59 mV max
-     - 0.031 mV
-     - 0.033 mV, ff_hot
+     - 0.067 mV
+     - 0.067 mV, tt
      - met
      - wake
    * - INL after trim
      - 0.59 mV max
-     - 0.242 mV
-     - 0.429 mV, ff_hot
+     - 0.058 mV
+     - 0.526 mV, ff_hot
      - met
      - inl
    * - INL after trim, 30 mismatch samples
      - 0.59 mV max
-     - 1.63 mV, 7 of 30 over
+     - 1.14 mV, 12 of 30 over
      -
      - missed
      - inl
    * - UGF spread over the input range
      - 25 % max
-     - 37.0 %
-     - 69.7 %, ss_cold
+     - 16.1 %
+     - 29.9 %, ss_cold
      - missed
      - ugf
    * - enabled power, CLK at 100 MHz
      - 0.9 mW max
-     - 0.837 mW (VIN 1.4 V)
+     - 0.894 mW (VIN 1.4 V)
      -
      - met
      - power
    * - disabled current, CLK at 20 MHz
      - 2 uA max
      -
-     - 1.51 uA, ff_hot
+     - 1.12 uA, ff_hot
      - met
      - disabled
    * - test-bus error
      - 0.5 mV max
-     - 0.276 mV
+     - 0.275 mV
      - 0.296 mV, ss_cold
      - met
      - testbus
    * - phase margin, sampling load
      - 45 deg min
-     - 50.2 deg (VIN 1.4 V)
-     - 48.2 deg, ff_hot (VIN 0.8 V)
+     - 51.3 deg (VIN 1.4 V)
+     - 49.0 deg, ss_cold (VIN 1.4 V)
      - met
      - loop
    * - phase margin, tester load
      - 45 deg min
-     - 69.1 deg (VIN 1.4 V)
-     - 68.6 deg, ff_hot
+     - 68.8 deg (VIN 1.4 V)
+     - 68.6 deg, ss_cold
      - met
      - loop
    * - bias start-up
      - 12 us max
-     - 9.69 us
-     - 9.77 us, ss_cold
+     - 9.70 us
+     - 9.76 us, ss_cold
      - met
      - startup
    * - model settling against transistors
      - 15 % max
-     - 10.4 %
-     - 12.5 %, ss_cold
-     - met
+     - 12.7 %
+     - 23.6 %, ff_hot
+     - missed
      - model
    * - logic testbench failures
      - 0
@@ -264,28 +267,82 @@ names the bench that printed the figure.
      -
      - met
      - flow
-   * - output noise, 1 kHz to 100 MHz
+   * - output noise, 1 kHz to 100 MHz, at 0.2, 0.8 and 1.4 V
      - 195 uV max
-     - 369 uV
-     - 479 uV, ff_hot
+     - 317 uV (VIN 0.8 V)
+     - 471 uV, ff_hot (VIN 1.4 V)
      - missed
      - noise
+   * - slew rate, slower edge
+     - 50 V/us min
+     - 41.3 V/us
+     - 21.2 V/us, ss_cold
+     - missed
+     - settle
+   * - UGF at 0.8 V, low edge of the window
+     - 24 MHz min
+     -
+     - 21.2 MHz, ss_cold
+     - missed
+     - ugf
+   * - UGF at 0.8 V, high edge of the window
+     - 37 MHz max
+     -
+     - 41.9 MHz, ff_hot
+     - missed
+     - ugf
+   * - crossover over Gm, P pair against N pair
+     - 10 % max
+     - 16.8 %
+     - 20.4 %, ss_cold
+     - missed
+     - ugf
+   * - swing of the load currents over the range
+     - 20 % max
+     - 29.3 %
+     - 35.3 %, ss_cold
+     - missed
+     - core_dc
+   * - least output-branch current
+     - 15 uA min
+     - 29.9 uA
+     - 25.0 uA, ss_cold
+     - met
+     - core_dc
+   * - 100 and 400 mV steps across 0.8 V at 100 ns
+     - 0.59 mV max
+     - 0.168 mV
+     - 1.82 mV, ss_cold
+     - missed
+     - inrange
+   * - least summing-branch current on a step
+     - 1 uA min
+     - 0 uA
+     - 0 uA
+     - missed
+     - step_currents
+   * - least output-device current on a step
+     - 1 uA min
+     - 30.0 uA
+     - 8.45 uA, ss_cold
+     - met
+     - step_currents
    * - output current over TBI current
      - 47.5 to 52.5
      - 50.0
-     - 49.2, ff_hot
+     - 49.5, ff_hot
      - met
      - replica
    * - TBI gate resistance
      - 3000 ohm max
      - 370 ohm
-     - 1336 ohm, ss_cold
+     - 1337 ohm, ss_cold
      - met
      - replica
    * - test-bus well forward bias
      - 300 mV max
      - 85 mV
-     - 89 mV, ss_cold
+     - 90 mV, ss_cold
      - met
      - buswell
    * - logic supply current in sleep, CLK at 20 MHz
@@ -296,25 +353,38 @@ names the bench that printed the figure.
      - ctrl_sleep
    * - offset sigma, N pair (stretch)
      - 2 mV max
-     - 1.89 mV
+     - 2.43 mV
      -
-     - met
+     - missed
      - offset
    * - offset sigma, P pair (stretch)
      - 2 mV max
-     - 2.89 mV
+     - 2.37 mV
      -
      - missed
      - offset
    * - output noise (stretch)
      - 100 uV max
-     - 369 uV
+     - 317 uV
      -
      - missed
      - noise
+   * - INL sigma from one-device threshold steps (stretch)
+     - 0.15 mV max
+     - 0.333 mV (schematic core)
+     -
+     - missed
+     - vth_sweep
+   * - sum of both tails at the handover over its value at 0.8 V (stretch)
+     - recorded
+     -
+     - 1.54, ss_cold, no hysteresis
+     - recorded
+     - handover
 
 Noise figures are estimates from .noise on the buffer at VOUT, because
-ngspice has no periodic noise analysis. The logic rows come from Icarus on
+ngspice has no periodic noise analysis. At ff_hot the noise bench's
+operating point converges only through ngspice's transient op. The logic rows come from Icarus on
 the synthesised netlist and the flow rows from the stock OpenROAD flow. The
 INL after trim and the settling at tt are plotted below (settle and inl
 benches at tt, extracted core).
@@ -343,25 +413,29 @@ budget below.
    * - source edge and sampling switch
      - 5
      - switch resistance under 1 kohm with the 2 ns edge
-   * - slewing of 1.2 V
-     - 15
-     - 80 V/us, so the summing stage needs a slew boost
-   * - linear settling from 0.1 V to 0.59 mV
-     - 55
-     - 6.3/wu at 60 degrees of phase margin, at least 18 MHz at the low
-       edge of the UGF window
+   * - tail handover after a full-scale step
+     - 5
+     - each new tail at 90 % within 5 ns
+   * - slewing from 1.2 V
+     - 16
+     - 50 V/us on both edges with the high-corner Miller capacitors
+   * - linear settling to 0.59 mV
+     - 56
+     - 20.4 MHz at the low edge of the UGF window, real pole at 60 degrees
    * - margin for the extracted core
-     - 25
+     - 18
      -
 
 The unity-gain frequency must therefore be at least 24 MHz at 0.8 V at
-ss_cold, and 30 MHz at typical was the design target. The loop bench gives
-34.4 MHz at tt, 20.2 MHz at ss_cold and 47.9 MHz at ff_hot at 0.8 V with
-the sampling load (extracted core). At ss_cold the slew rate is 21 V/us
-on a 1.2 V step (model bench), a quarter of the 80 V/us that the budget
-needs, so slewing takes most of the 100 ns and the settle row is missed
-there. The figure below gives the UGF over the input range at tt (ugf
-bench).
+ss_cold, with 30 MHz at typical as the design target and 37 MHz at
+ff_hot as the ceiling. The loop bench gives 30.1 MHz at tt, 21.2 MHz at
+ss_cold and 41.9 MHz at ff_hot at 0.8 V with the sampling load (extracted
+core), so the window is missed at both ends (section 13). At ss_cold the
+slew rate is 21.2 V/us on the falling step and 36.5 V/us on the rising
+one (settle bench), under the 50 V/us of the budget, so slewing takes
+about 50 ns. The settle row is still met at ss_cold, with 0.424 mV on
+the rising step, which overshoots by 50 mV. The figure below
+gives the UGF over the input range at tt (ugf bench).
 
 .. image:: plots/ugf.png
    :width: 600
@@ -373,15 +447,17 @@ which needs an open-loop gain above 75 dB over the whole output range at
 every corner, including VOUT = 1.4 V at 1.62 V, where the output PMOS has
 only 0.22 V across it. The static gain error (1/A, 66 dB for half an LSB)
 is calibrated by the ADC together with the offset. The low-frequency loop
-gain at 0.8 V, read by the model bench from the loop bench, is 94.5 dB at
-tt, 82.3 dB at ss_cold and 82.6 dB at ff_hot, and the inl rows of section
+gain at 0.8 V, read by the model bench from the loop bench, is 98.3 dB at
+tt, 96.6 dB at ss_cold and 84.0 dB at ff_hot, and the inl rows of section
 4 measure the result over the range.
 
 Stability is set by the output pole, the right-half-plane zero of each
-Miller capacitor and the gate capacitances. Each 0.45 pF Miller capacitor
-has a 7 kohm poly nulling resistor in series, which moves the zero into the
-left half-plane, and the output stage's quiescent current puts the output
-pole above the top of the UGF window.
+Miller capacitor and the gate capacitances. The Miller capacitance is
+split 0.33 pF on GP and 0.60 pF on GN, so that each pair's signal meets
+the same compensation, with poly nulling resistors of 10.5 and 5.25 kohm
+in series, which move both zeros into the left half-plane. The output
+stage's quiescent current puts the output pole above the top of the UGF
+window.
 
 6. Constant-gm Input Stage
 --------------------------
@@ -447,7 +523,8 @@ output PMOS at 1:50 and sources its current into TBI.
 
 PD follows EN directly, so wake-up never waits for the clock. With EN low,
 every NMOS gate line is pulled to VSS and every PMOS gate line to VDD, the
-cascode gate line and the slew boost's gate line are pulled to VDD, and
+cascode and fold-source gate lines are pulled to VDD, the fold-away
+diode line is cut from its tail copies and pulled to VSS, and
 VOUT is parked at VDD by a weak pull-up, so the sampling capacitor starts
 every wake-up from VDD. The disabled current is taken once every floating
 node has stopped moving, after the charge drawn on entering sleep. The
@@ -474,17 +551,17 @@ VDD.
      - ss_cold
      - ff_hot
    * - wake time to 0.59 mV (ns)
-     - 107
-     - 189
-     - 139
+     - 592
+     - 680
+     - 543
    * - error at 1 us, worst of 0.2, 0.8 and 1.4 V (mV)
-     - 0.031
-     - 0.026
-     - 0.033
+     - 0.067
+     - 0.060
+     - 0.061
    * - disabled current with CLK at 20 MHz (uA)
      -
      -
-     - 1.51
+     - 1.12
    * - logic's own supply current, CLK at 20 MHz (uA)
      - 0.0008
      - 0.0004
@@ -492,14 +569,19 @@ VDD.
    * - time for the floating nodes to rest after EN falls (us)
      -
      -
-     - 2.7 to 3.5
+     - 2.6 to 5.0
    * - charge drawn on entering sleep (pC)
      -
      -
-     - 11 to 17
+     - 14 to 17
 
+The wake time was 107 ns at tt before revision 2 of the speed path. The
+fold-source gate line and the fold-away diode line now start from the
+rails, and at ss_cold a probe of the wake-up traced the delay to the
+former (failure log, entry 33).
 With CLK at 100 MHz, RDY rises 0.643 us after EN at tt, on the 65th CLK
-edge, when VOUT is 0.009 mV from its settled value (function bench).
+edge, when VOUT is 0.111 mV from its settled value at tt, 0.172 mV at
+ss_cold and 0.028 mV at ff_hot (function bench).
 
 10. Behavioural Model
 ---------------------
@@ -528,49 +610,49 @@ parameters are listed below (model bench, ``signoff run``).
      - ss_cold
      - ff_hot
    * - core transconductance at 0.8 V (uS)
-     - 198
-     - 151
-     - 235
+     - 201
+     - 169
+     - 237
    * - Miller capacitance (pF)
-     - 0.916
-     - 1.193
-     - 0.781
+     - 1.060
+     - 1.271
+     - 0.899
    * - low-frequency loop gain (dB)
-     - 94.5
-     - 82.3
-     - 82.6
+     - 98.3
+     - 96.6
+     - 84.0
    * - UGF at 0.8 V (MHz)
-     - 34.4
-     - 20.2
-     - 47.9
+     - 30.1
+     - 21.2
+     - 41.9
    * - phase margin at 0.8 V (deg)
-     - 56.8
-     - 60.0
-     - 48.1
+     - 54.8
+     - 57.1
+     - 51.0
    * - second pole (MHz)
-     - 110
-     - 66
-     - 101
+     - 41.7
+     - 180
+     - 72.6
    * - output resistance (ohm)
-     - 1255
-     - 1626
-     - 1211
+     - 1283
+     - 1736
+     - 1041
    * - slew rate, rising and falling (V/us)
-     - 38.5, 39.2
-     - 20.6, 21.7
-     - 73.6, 75.1
+     - 41.3, 43.3
+     - 36.5, 21.3
+     - 62.4, 73.3
    * - wake time constant (ns)
-     - 10.2
-     - 11.4
-     - 11.1
+     - 1.42
+     - 2.38
+     - 12.2
    * - trim step (mV a code)
      - 0.393
      - 0.346
-     - 0.454
+     - 0.456
    * - crossover step at code 32 (mV)
-     - 1.05
-     - 0.37
-     - 2.21
+     - 0.20
+     - 0.24
+     - 0.97
 
 The agreement row compares the settling times to 0.59 mV on the slower of
 the two steps, as the settle bench does. Each step is also printed, and the
@@ -584,43 +666,42 @@ table below lists both.
      - ss_cold
      - ff_hot
    * - settling, transistors
-     - 84.8
-     - 129.2
-     - 65.5
+     - 78.5
+     - 86.0
+     - 80.3
    * - settling, model
-     - 76.0
-     - 113.0
-     - 68.4
+     - 68.5
+     - 94.5
+     - 61.4
    * - difference (model_settle, %)
-     - 10.4
-     - 12.5
-     - 4.4
+     - 12.7
+     - 9.9
+     - 23.6
    * - falling step, transistors
-     - 76.4
-     - 127.2
-     - 65.5
+     - 64.4
+     - 83.3
+     - 69.7
    * - falling step, model
-     - 60.7
-     - 95.3
-     - 44.7
+     - 55.8
+     - 94.5
+     - 33.7
 
-The model settles the falling step 21 to 32 % sooner than the transistors.
-After slewing down, the transistors recover with a bump of about 23 mV at
-tt and, at ff_hot, carry a tail of about 1 mV at 50 ns, for which the
-model has no element. Both come from the fold nodes, which leave their
-operating point while VOUT slews and return 40 to 45 ns after the step.
-Six recovery elements, each an input offset charged by the slew and
-released after it, were tried and none is kept (failure log). At ff_hot
-the slower step is the model's rising one and the transistors' falling
-one, so the small difference there is partly a coincidence. The loop fit
-leaves up to 16 % in crossover frequency and 17 degrees of margin at the
-low end of the input range.
+The model settles the falling step 13 % sooner than the transistors at tt
+and 52 % sooner at ff_hot, where the transistors carry a slow tail from
+the tail copy lines (0.37 mV at 80 ns and 0.19 mV at 100 ns on the
+settle bench), for which the
+model has no element. At ff_hot the model also settles the rising step
+24 % sooner, so model_settle is missed there (section 13). The loop fit
+leaves up to 22 % in crossover frequency and 13 degrees of margin at
+ff_hot, and the five fits tried there are in the failure log.
 
 11. Linearity and Spectrum
 --------------------------
 
 Two records too long for CI run on the model fitted at tt, and their
-results are committed under doc/records with the command that made them.
+results are committed under doc/records with the command that made them. Both were
+made with the model fitted to the build before revision 2 of the speed
+path and have not been made again.
 ``make inl-fine`` sweeps 0.2 to 1.4 V in 1 mV steps with the code that the
 trim search finds on the model. ``make sfdr`` samples a coherent sine of
 101 cycles in 1024 points over 0.2 to 1.4 V every 200 ns, with 100 ns of
@@ -690,9 +771,10 @@ GN     2.1           0.9 fF to DP1
 13. Open Rows
 -------------
 
-The rows below are not met. Each binding row was attempted at least three
-times, and the attempts with their figures are kept in the failure log.
-The stretch rows gate nothing and are listed with their figures.
+The rows below are not met. The attempts with their figures are kept in
+the failure log, and every row is listed with its reason in the pending
+list of the sign-off configuration. The stretch rows gate nothing and are
+listed with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -701,40 +783,49 @@ The stretch rows gate nothing and are listed with their figures.
    * - Row
      - Best figure
      - Cause
-   * - settle at ss_cold
-     - 7.48 mV
-     - The slew rate at ss_cold is 21 V/us against the 80 V/us of the
-       budget. Both class-AB gates must move together at about 36 uA each
-       with 0.45 pF Miller capacitors, and the falling-edge boost gives 9
-       to 15 uA. The rising edge has no boost. A boost on both edges
-       gave 4.20 mV, but it rang after the rising slew, raised the
-       function error at ss_cold from 0.661 to 0.845 mV (both with the
-       earlier sampling gate) and lost the model's agreement, so it was
-       not kept (failure log).
-   * - UGF spread
-     - 37.0 % (tt), 69.7 % (ss_cold)
-     - At ss_cold and 1.62 V neither pair conducts fully near the 0.8 V
-       reference, so the handover edge sits on it (a DC sweep of the pair
-       currents, failure log). The best attempt met tt and ff_hot on the
-       schematic but doubled the settling error at ss_cold.
    * - INL over mismatch
-     - 7 of 30 samples over, worst 1.63 mV
-     - The bottom mirror and the top fold sources carry currents that
-       follow the tails, so their mismatch becomes an offset that moves
-       with VIN, which no trim removes.
+     - 12 of 30 samples over, worst 1.14 mV (6 of 30, worst 1.04 mV, with
+       regular-threshold fold sources)
+     - The loads carry fixed currents now, but their offsets become
+       ΔI/Gm, and the core's Gm moves by about 20 % over the range. The
+       threshold step bench predicts 0.33 mV of INL sigma against the
+       0.15 mV needed, from the bottom mirror, the fold sources and the
+       NMOS fold-away devices.
+   * - UGF spread, UGF window, routing skew
+     - 29.9 % (ss_cold); 21.2 and 41.9 MHz; 20.4 % (ss_cold)
+     - At ss_cold both pairs lack headroom from 0.6 to 0.8 V, so the UGF
+       has a trough there, and the core's Gm varies by -18 and +19 % over
+       the corners, twice what a Gm following 1/R gives.
+   * - model settling at ff_hot
+     - 23.6 %
+     - One second pole per level cannot match the transistors' phase at
+       ff_hot, and the model has no element for the slow tail of the tail
+       copy lines.
    * - output noise
-     - 369 uV (tt), 479 uV (ff_hot)
-     - The bottom mirror of the summing stage gives about half the noise
-       power and has no headroom for a larger Vdsat. Scaling the pair
-       currents and the Miller capacitors by 1.5 gave 280 uV at 0.99 mW on
-       the schematic (noise and power benches at tt, failure log), over
-       the power limit.
-   * - offset sigma, P pair (stretch)
-     - 2.89 mV
-     - The folded loads add to the pair's own mismatch.
+     - 317 uV (tt), 471 uV (ff_hot, 1.4 V)
+     - F of about 23 over kT/Cc, spread over many devices. The largest
+       term, the NMOS translinear stack, needs a bypass that costs phase
+       margin.
+   * - slew rate, summing devices on a step
+     - 21.2 V/us (ss_cold), 0 uA
+     - The stage slews on its branch current. Class-AB slewing needs fold
+       sources above the half tail, 37 to 73 uA, which 0.9 mW does not
+       pay for.
+   * - load flatness
+     - 35.3 % (ss_cold)
+     - The tail copies' drive past zero at the range ends cancels part of
+       the keep-alive.
+   * - steps across the handover
+     - 1.82 mV (ss_cold)
+     - The 0.6 to 1.0 V steps cross the UGF trough at ss_cold.
+   * - offset sigma (stretch)
+     - 2.43 mV (N), 2.37 mV (P)
+     - The folded loads add to the pairs' own mismatch.
 
 Two further cases were found at crossings of the specification's ranges
-outside the three sign-off corners (``make crossings``, extracted core):
+outside the three sign-off corners, on the build before revision 2 of the
+speed path (``make crossings``, extracted core), and have not been run
+again since:
 INL of 1.24 mV at fast process,
 1.62 V and 125 C with low resistors and capacitors, and a phase margin of
 40.9 degrees with the sampling load at slow process, 1.62 V and -40 C with
@@ -744,7 +835,7 @@ the bottom mirror at VIN = 1.4 V, and the changes to the Miller network
 that restore 45 degrees there lose the model's settling agreement (failure
 log, entries 21 and 22). The INL stretch row over temperature with
 each mismatch sample's 27 C code runs outside CI (``make inl-temperature``,
-doc/records): with the code found at 27 C, 16 of 30 samples exceed
+doc/records) and was last run on the build before revision 2: with the code found at 27 C, 16 of 30 samples exceed
 0.59 mV at -40 C (worst 2.42 mV) and 7 of 30 at 125 C (worst 1.21 mV),
 against 7 of 30 at 27 C, while the part without mismatch gives 0.195 and
 0.260 mV. Every sample over the limit at 27 C is over at -40 C as well,

@@ -583,3 +583,278 @@ action beyond that.
        ff_hot. No output error was found.
      - note
      - Change not kept.
+
+7. Speed path, revision 2
+-------------------------
+
+Revision 2 of the speed path (dhatu: Rail-to-Rail ADC Driver,
+Architecture, section 4.9) changed the summing stage, its bias and the
+output stage's compensation. The earlier build was measured first, and
+ten cases (E1 to E10) came out of it. The plan's own review (Design Review
+of the Architecture, R2-1 to R2-5) was read before the change was made.
+The change was then reviewed twice against the specification and the
+plan, each time by a reviewer who had not worked on it. The first review
+(R3) read the netlist at the first cut and ran the margin and noise
+benches and step probes on the schematic. The second (R4) read the
+revised netlist and ran the wake, disabled, noise and step_currents
+benches, on the drawn core where the bench allowed it. Both reviews were
+made before the redrawn core was accepted. INL with mismatch, ugf and the
+model bench were not part of either review.
+
+The table gives each case, its severity, the action and the run or row
+that covers it. Figures marked "run" come from the ``signoff run
+signoff/dhatu.toml`` recorded in section 8, on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - E1
+     - Settle at ss_cold slew-limited by a class-A branch current of
+       4.8 uA (7.48 mV on the drawn core).
+     - major
+     - Constant load currents with fold-away devices, a branch current
+       of 27 uA from the trim reference, keep-alive on the tail copies
+       (failure log, entries 25 and 26). Settle is met at every corner.
+       The slew stays under 50 V/us at ss_cold.
+     - settle, slew and slew_no_cutoff rows
+   * - E2
+     - UGF spread from asymmetric routing of the two pairs' signals.
+     - major
+     - Miller capacitance split 0.33 pF on GP and 0.60 pF on GN (entry
+       27). The skew and spread are not met at ss_cold.
+     - routing_skew and ugf_spread rows
+   * - E3
+     - Noise about 30 times kT/Cc.
+     - major
+     - Loads degenerated, PCTRL bypassed (entries 27 and 31). Still
+       missed.
+     - noise_allocation row at 0.2, 0.8 and 1.4 V
+   * - E4
+     - INL over mismatch from tail-following load currents.
+     - major
+     - Constant loads, fold sources at 192 um2 and degenerated (entry 28).
+       Still missed.
+     - inl_mismatch row, vth_sweep bench
+   * - E5
+     - Bias does not track: UGF 20.2 to 47.9 MHz, branch currents a
+       factor of 3 over the corners.
+     - major
+     - Branch current from the trim reference (24 to 37 uA), cascode
+       line clamped by an output-PMOS replica (entry 29). The UGF window
+       is not met (entry 30).
+     - ugf_window_low, ugf_window_high, branch_current rows; margin bench
+   * - E6
+     - Small steps through the handover slow at ss_cold (0.89 mV at
+       100 ns for 0.75 to 0.85 V).
+     - major
+     - Bench and row added. Still missed at ss_cold.
+     - inrange_settle row
+   * - E7
+     - Rising step overshoots by about 70 mV and rings.
+     - minor
+     - The keep-alive shortens the collapse of DN1. About 55 mV remain at
+       ss_cold (entry 26).
+     - settle bench waveform
+   * - E8
+     - Power by block not printed.
+     - minor
+     - The power bench prints the supply current at three levels.
+       Branch reference halved, one more stack finger (entry 32).
+     - power row
+   * - E9
+     - The handover DC sweep at ss_cold was never run.
+     - minor
+     - handover bench, 0.70 to 0.90 V in 10 mV steps both ways. No
+       hysteresis.
+     - handover_tails row
+   * - E10
+     - gm_min of the core held for 0.72 pF.
+     - minor
+     - Row derived from the 0.93 pF Miller capacitance (140.24 uS).
+     - gm_min row of signoff/core.toml
+   * - R2-1
+     - Pole rules cannot give the assumed margin.
+     - blocker
+     - Mirror at L = 0.75, Miller split, nulling resistors in inverse
+       proportion. Stability held at 49.0 degrees or more (run).
+     - stability_sample at 0.2, 0.8 and 1.4 V
+   * - R2-2
+     - Both-on window at ss_cold narrower than a switch transition.
+     - major
+     - Six threshold settings run (entry 30). The trough stays, so the
+       input pairs need the change the plan describes. Not made.
+     - ugf bench with 10 mV steps, handover bench
+   * - R2-3
+     - INL sigma 0.2 to 0.27 mV from the fold-away devices and the Gm
+       ripple.
+     - major
+     - Fold-away devices regular-threshold (192 and 96 um2), the NMOS
+       ones degenerated. The PMOS ones cannot be (entry 28).
+     - inl_mismatch, vth_sweep
+   * - R2-4
+     - Noise at ff_hot needs F of 5.45.
+     - major
+     - Noise taken at three levels at tt and ff_hot. Missed.
+     - noise_allocation
+   * - R2-5
+     - Slew current a gate under 57 V/us times its Miller capacitance.
+     - minor
+     - Settle bench prints both edges' slew. Missed at ss_cold and tt.
+     - slew row
+   * - R3-1
+     - Summing devices cut off on full-scale steps, no class-AB push
+       on the falling edge.
+     - blocking
+     - Not mended. The fold sources would need 37 to 73 uA (entry 26).
+     - slew_no_cutoff_branch row
+   * - R3-2
+     - Tail copy lines too slow (NT carries about 4 pF of gate).
+     - blocking
+     - Keep-alive on NT and PT (entry 25).
+     - settle row
+   * - R3-3
+     - Settle at ss_cold 2.30 mV.
+     - blocking
+     - Mended by R3-2 and the compensation changes.
+     - settle row
+   * - R3-4
+     - xco in triode at ff_hot, fold sources short of headroom at
+       ss_cold.
+     - major
+     - Cascode line clamped by an output-PMOS replica (entry 29).
+     - margin bench
+   * - R3-5
+     - Noise 443 uV at ff_hot.
+     - major
+     - Fold sources degenerated. Still missed.
+     - noise_allocation
+   * - R3-6
+     - Fold sources small LVT devices, fold-away devices undegenerated.
+     - major
+     - Fold sources at 192 um2, degenerated (entry 28).
+     - inl_mismatch, offset rows
+   * - R3-7
+     - Fold and mirror currents not from the 1/R loop.
+     - major
+     - Kept on the trim reference, because the branch current is also
+       the slew current, and at ss_cold the 1/R loop gives about 0.6 of
+       typical.
+     - stability rows, ugf
+   * - R3-8
+     - Margin bench and layout stale.
+     - major
+     - Margin bench reads the schematic core and the new device list;
+       the core is redrawn.
+     - margin bench, lvs of signoff/core.toml
+   * - R3-9
+     - No power margin.
+     - minor
+     - Branch reference halved, one more stack finger (entry 32).
+     - power row
+   * - R4-1
+     - Wake at ss_cold 3.29 mV at 1.4 V, from the slow fold-source gate
+       line.
+     - blocking
+     - Fold sources back in LVT, 8 uA sink (entry 33).
+     - wake row
+   * - R4-2
+     - Disabled current 2.05 uA at ff_hot.
+     - blocking
+     - P tail copies switched off the fold-away diode in sleep (entry
+       34).
+     - disabled row
+   * - R4-3
+     - Summing devices still cut off; the keep-alive is reduced to
+       0.6 uA at ss_cold by the copy's drive past zero.
+     - major
+     - Comment corrected. Not mended.
+     - slew_no_cutoff_branch row
+   * - R4-4
+     - Slew not class AB; the split raises the need on GN to 34 uA.
+     - major
+     - Not mended (entry 26).
+     - slew row
+   * - R4-5
+     - Dropping the NCTRL bypass added about a fifth of the noise power.
+     - major
+     - Kept for phase margin (entry 27). Noise stays missed.
+     - noise_allocation
+   * - R4-6
+     - The mirror at 9 um2 is the largest mismatch term left.
+     - major
+     - Kept for its pole (entry 27). Recorded by vth_sweep.
+     - vth_sweep, inl_mismatch
+   * - R4-7
+     - Thin headroom: xfo1 63 mV and xbco 43 mV at ff_hot, xbso 31 mV at
+       ss_cold.
+     - minor
+     - Margin bench lists every summing device. Not changed.
+     - margin bench
+   * - R4-8
+     - The PCS replica does not use the output PMOS's finger width.
+     - minor
+     - Drawn in 1.5 um fingers.
+     - margin bench
+   * - R4-9
+     - Both nulling zeros in the left half-plane.
+     - note
+     - None needed.
+     -
+   * - R4-10
+     - Stale benches and comments.
+     - minor
+     - step_currents, core_dc and margin device lists follow the
+       netlist, comments corrected.
+     - tests/test_benches.py
+   * - R4-11
+     - Power margin too small for a class-AB fix that adds current.
+     - note
+     - Recorded.
+     - power row
+
+8. Revision 2 on the drawn core
+-------------------------------
+
+The redrawn core keeps every net of the fold nodes and the mirror gate
+under 50 fF of wire. The figures below are the sum of every capacitor on
+the net in the extracted netlist of ``signoff run signoff/core.toml``
+(build/signoff/core/netlists/core.spice), which holds wire only, because
+Magic's diffusion capacitance is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First drawn core
+     - Revision 2, first cut
+     - Revision 2, as drawn
+   * - DN1
+     - 95 to 99 fF
+     - 42.4 fF
+     - 47.7 fF
+   * - DN2
+     - 95 to 99 fF
+     - 43.7 fF
+     - 47.3 fF
+   * - DP1, DP2
+     - 58 fF
+     - 28.4, 29.2 fF
+     - 27.5, 27.6 fF
+   * - BI
+     - 78 fF
+     - 35.4 fF
+     - 27.9 fF
+
+``signoff run signoff/core.toml`` passes DRC, LVS, the gm_min row
+(149.9 uS at ss_cold against 140.24 uS) and both planted faults.
+
+The whole ``signoff run signoff/dhatu.toml`` on this version took 1265 s
+for its spec rows on 8 cores. It ran before the pending list was brought
+up to date, so it ended SIGNOFF FAIL on the stale pending row of settle,
+which the run found met. Its figures are those of the README, the
+datasheet (section 4) and signoff/pending.

@@ -929,3 +929,385 @@ trapezoidal integration with the bench's ngspice settings, and finished in
 a second with Gear. The model's circuits now integrate with Gear, and the
 transistors' circuits keep the default (their rising step at tt settled in
 84.807 ns either way).
+
+25. Tail copy lines too slow for the fold-away devices
+-------------------------------------------------------
+
+Revision 2 of the summing stage folds the tail-following current away
+through xfa1/xfa2 and xga1/xga2, mirrored from quarter copies of the tails
+on NT and PT. To save power the copies were cut to an eighth. The settle
+bench at ss_cold then left 269 mV at 100 ns on the schematic (6.78 mV at
+tt), with a rising slew of 9.2 V/us. NT carries about 2 pF of gate (xtd,
+xfa1 and xfa2 in pfet_01v8 at L = 2), and after a rising step it has to
+fall about 0.4 V from the level where the N tail is off, on a copy current
+that starts near zero. A probe of the rising step at ss_cold with quarter
+copies showed the same mechanism at a smaller scale: xfa1 supplied 0.03,
+1.1, 4.8, 12 and 19 uA at 5, 10, 20, 30 and 40 ns, so DN1 collapsed to
+0.2 V and xco carried nothing for 55 ns, and PT took 500 ns to settle after
+the P tail turned off, the 1/t tail of a diode whose current falls to zero.
+
+The copies are back at a quarter, and each line keeps a quarter unit when
+its tail is off (xnk on NT, xpk on PT). The fold-away devices return twice
+the keep-alive to each fold node, and the fold sources give it up, so the
+loads still carry a fixed current. With the keep-alive the settle bench
+gave 0.313 mV at ss_cold on the schematic (2.30 mV before), with the rising
+slew at 28.3 V/us.
+
+26. Slew at ss_cold without class-AB summing
+--------------------------------------------
+
+Revision 2 asks for at least 50 V/us on both edges at ss_cold with no
+summing-stage device cut off. The stage slews on its branch current: on a
+rising step the N pair takes its whole tail from DN1, while xfa1 supplies
+half of it and the fold source the branch current. At 1.4 V the half tail
+is 30 uA at ss_cold, 40 uA at tt and 61 uA at ff_hot against fold sources
+of 24, 29 and 37 uA, so DN1 collapses and xco cuts off on every rising
+step, and on the falling step xga2 drains half the P tail from the mirror
+input and xbco cuts off. The step_currents bench records this (least
+branch current 0 uA).
+
+The attempts, each on the schematic with ``signoff sim signoff/dhatu.toml
+settle --corner ss_cold -D core_layout=``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Settle at ss_cold
+     - Slew rising / falling
+   * - Summing stage revision 2 as first built
+     - 0.764 mV
+     - 20 / 24 V/us
+   * - NMOS detector pair on DN1 and DN2 pulling PF on the rising edge
+     - 0.856 mV
+     - 23.6 V/us rising
+   * - Fold sources at 45 uA (power not counted)
+     - 1.73 mV
+     - 44.5 / 24.6 V/us, 82 mV overshoot
+   * - Keep-alive on NT and PT (entry 25), kept
+     - 0.313 mV
+     - 28.3 / 24.1 V/us
+
+A larger branch current slews faster but overshoots more: with 45 uA the
+rising overshoot grew from 39 to 82 mV, because DN1 still collapses and
+xco restarts only after DN1 has climbed back about 1.1 V. The fold sources
+would need 49, 37 and 73 uA at tt, ss_cold and ff_hot to stay above the
+half tail, which 0.9 mW cannot pay for. The slew row therefore stays
+missed (21.2 V/us falling at ss_cold, 41.3 V/us rising at tt, ``signoff
+run``, drawn core), as does slew_no_cutoff_branch (0 uA). The settle row
+is met at every corner without it (0.222, 0.424 and 0.205 mV at tt,
+ss_cold and ff_hot), because the keep-alive shortens the collapse.
+
+27. Phase margin lost to degeneration and the NCTRL bypass
+-----------------------------------------------------------
+
+Degenerating the bottom mirror (5 kohm) and bypassing both class-AB
+control lines (2 pF each) brought the noise at tt from 465 to 327 uV, but
+stability_sample at ff_hot and 0.8 V fell from 54.1 to 42.5 degrees
+(``signoff sim signoff/dhatu.toml loop --corner ff_hot -D core_layout=``).
+The degenerated mirror has an effective transconductance of about
+gm/(1 + gm R), so its pole at BI fell to near the crossover. Removing one
+part at a time located the loss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change against the degenerated, bypassed stage
+     - Phase margin at ff_hot, 0.8 V
+     - Noise at tt
+   * - none
+     - 42.5 deg
+     - 327 uV
+   * - mirror at half the width
+     - 45.4 deg
+     - 319 uV
+   * - mirror at half the width, no bypass
+     - 49.5 deg
+     - 371 uV
+   * - mirror at half the width, NCTRL bypass only
+     - 45.0 deg
+     - 329 uV
+   * - mirror at half the width, PCTRL bypass only
+     - 49.9 deg
+     - 358 uV
+   * - nulling resistors 9 kohm
+     - 43.2 deg
+     - 338 uV
+   * - no degeneration
+     - 49.6 deg
+     -
+
+The PCTRL bypass stays and the NCTRL one is left out. On the drawn core the
+margin was 45.4 degrees, so the Miller capacitance was split 0.33 pF on GP
+and 0.60 pF on GN with the nulling resistors in inverse proportion, and the
+mirror was shortened to L = 0.75, which raised it to 51.9 degrees on the
+drawn core (settle at ss_cold 0.539 mV, noise at tt 330 uV). Splits of
+0.30/0.60 pF, and nulling resistors of 9 and 4.5 kohm, each left the margin
+under 45 degrees.
+
+28. Offset and INL over mismatch with the revised loads
+-------------------------------------------------------
+
+With constant load currents the mismatch of the loads is meant to become a
+fixed offset. The first sizes of revision 2 made it worse: the offset run
+(``signoff sim signoff/dhatu.toml offset --corner tt``, 30 samples) gave
+2.72 mV with the N pair alone and 3.54 mV with the P pair alone (1.89 and
+2.89 mV at the earlier build), and inl_mismatch had 15 of 30 samples over
+(worst 1.77 mV). The fold sources had become pfet_01v8_lvt of 27 um2, a
+threshold sigma of 2.7 mV.
+
+The vth_sweep bench steps the threshold of one device at a time by 1 mV and
+fits the change of VOUT - VIN by an offset, a gain and the trim's own
+shape. What is left is that device's INL after trim. With the fold sources
+in pfet_01v8 of 192 um2 it gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - INL per mV
+     - Threshold sigma
+     - INL sigma
+   * - xfi1, xfo1
+     - 0.41
+     - 0.43 mV
+     - 0.175 mV
+   * - xga1, xga2
+     - 0.30
+     - 0.35 mV
+     - 0.104 mV
+   * - xbsi, xbso
+     - 0.12
+     - 1.13 mV
+     - 0.135 mV
+   * - xfa1, xfa2
+     - 0.16
+     - 0.43 mV
+     - 0.068 mV
+   * - pairs
+     - 0.06
+     - 0.79 and 1.27 mV
+     - 0.05 to 0.08 mV
+   * - cascodes
+     - under 0.003
+     -
+     -
+
+A fixed load offset is not removed by the trim, because the core's Gm moves
+by about 20 % over the range (core_gm, 178 to 230 uS at tt), so the offset
+ΔI/Gm moves with VIN. The fold sources have about twice the input Gm, which
+makes them the largest term. They are now degenerated by 5 kohm (0.13 V),
+which took their INL per mV from 0.41 to 0.12 and the predicted sigma from
+0.38 to 0.31 mV. The offsets fell to 2.26 and 2.32 mV, and the drawn core
+had 6 of 30 samples over (worst 1.04 mV, ``signoff run``). Degenerating
+xfa1, xfa2 and xtd as well (1.6 and 3.2 kohm) made the crossover step jump
+between +38 and -38 mV at neighbouring trim codes, so the trim search
+failed and the nominal INL rose to 1.87 mV. It was not kept. The regular
+fold sources then had to go back to pfet_01v8_lvt (192 um2, still
+degenerated) for wake-up (entry 33), which raises their threshold sigma
+from 0.43 to 1.0 mV. With those sizes the bench gives 0.30 mV per mV for
+xga1 and xga2, 0.16 for xfa1 and xfa2, 0.12 for the fold sources and the
+mirror and 0.06 for the pairs, a predicted INL sigma of 0.33 mV, in which
+the mirror (0.13 mV a device), the fold sources (0.12) and the NMOS
+fold-away devices (0.10) weigh most.
+
+29. Cascode line that does not follow the output gate
+-----------------------------------------------------
+
+The top cascodes' gate line PCS hung one resistor drop (34 kohm at a unit
+current) below VDD. That drop follows 1/(mu R) and so is smallest at
+ss_cold and largest at ff_hot, while the output PMOS needs the most Vsg at
+ss_cold and the least at ff_hot. The margin bench (``signoff sim
+signoff/dhatu.toml margin --corner C``) gave xco 48 mV in triode at ff_hot
+and 0.2 V, with 350 mV to spare on the fold source, and at ss_cold 494 mV
+on xco against 85 mV on the fold sources. A replica of the output PMOS
+alone in place of the resistor overshot at ss_cold (xci 61 mV in triode,
+xco 33 mV). The resistor is now 62 kohm, and the replica (xcsq, w = 40,
+L = 1.5) is in parallel with it, so the resistor sets the drop at ss_cold
+and the replica clamps it at ff_hot. Without degeneration the margins were
+xco 328, xci 232 and xfo1 248 mV at ss_cold, and xco 125 and xfo1 192 mV at
+ff_hot.
+
+30. UGF window and spread
+-------------------------
+
+The window asks for at least 24 MHz at 0.8 V at ss_cold and at most 37 MHz
+at ff_hot. The drawn core gives 21.4, 30.4 and 42.4 MHz at ss_cold, tt and
+ff_hot (loop bench). The core Gm at 0.8 V (core_gm) is 164, 200 and 238 uS,
+so the bias leaves Gm varying by -18 and +19 % against the -8.5 and +10 %
+that a Gm following 1/R would give, and the MIM corners add -12 and +15 %.
+At ss_cold the UGF has a trough of 19 to 21 MHz from 0.6 to 0.8 V, where
+the P pair has lost its tail headroom and the N pair has not yet gained
+its own. Six settings of the switch thresholds were run (``signoff sim
+signoff/dhatu.toml ugf --corner ss_cold``, bias.spice parameters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vrn_kohm, vrp_kohm
+     - UGF at 0.8 V
+     - Spread
+     - Least UGF
+   * - 38, 75.6 (kept)
+     - 20.97 MHz
+     - 28.8 %
+     - 19.7 MHz at 0.65 V
+   * - 38, 85
+     - 21.27 MHz
+     - 26.6 %
+     - 20.2 MHz
+   * - 30, 75.6
+     - 21.30 MHz
+     - 25.9 %
+     - 19.5 MHz
+   * - 30, 85
+     - 21.70 MHz
+     - 24.0 %
+     - 19.1 MHz
+   * - 38, 110
+     - 21.82 MHz
+     - 24.1 %
+     - 19.5 MHz
+   * - 20, 95
+     - 22.06 MHz
+     - 22.4 %
+     - 18.3 MHz at 0.70 V
+
+None lifts the trough, which is set by the pairs' headroom, and the last
+one raised the untrimmed offsets to 3.43 and 4.22 mV, so the thresholds
+are unchanged. Widening the overlap needs the tails in weak inversion with
+replicas of four times the W/L, a change of the input pairs that was not
+made.
+
+31. Noise over the allocation in revision 2
+-------------------------------------------
+
+The noise bench now runs at 0.2, 0.8 and 1.4 V. Revision 2 as first built
+gave 465 uV at tt and 625 uV at ff_hot at 0.8 V on the schematic. The
+attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ff_hot
+   * - mirror and NMOS fold-away degenerated, 2 pF on both control lines
+     - 327 uV
+     - 443 uV
+   * - PCTRL bypass only (entry 27), mirror at L = 0.75, Miller split
+     - 330 uV
+     - 428 uV
+   * - fold sources degenerated (entries 28, 29), drawn core
+     - 320 uV
+     - 419 uV
+   * - final build (``signoff run``), drawn core
+     - 317 uV
+     - 415 uV
+
+At 1.4 V it is 347 uV at tt and 471 uV at ff_hot (``signoff run``). With the 0.93 pF of Miller
+capacitance kT/Cc is 67 uV at tt, so the buffer is still at F of about 23.
+The largest terms are now the NMOS translinear stack and its source on
+NCTRL (17 % of the power at tt and 0.8 V), whose bypass costs phase margin
+(entry 27); no other device gives more than 4 %. At ff_hot
+the operating point of the noise bench still converges only through
+ngspice's transient op, after gmin and source stepping fail, on the drawn
+core. Seeding the output, gates and bias lines with .nodeset, more steps
+and a larger iteration limit did not change that.
+
+32. Power over the limit with the quarter copies
+------------------------------------------------
+
+Revision 2 with quarter tail copies drew 0.903 mW at 1.4 V at tt with CLK at
+100 MHz (``signoff sim signoff/dhatu.toml power --corner tt``). An eighth
+copy gave 0.868 mW and broke settling (entry 25). The keep-alive added
+5 uA. The branch reference now runs at 2 uA into a 4 uA fold-source diode
+(4.5 uA saved), and the PMOS translinear stack has nine fingers (3 uA
+saved). The wake-up fix of entry 33 put 4 uA back. Power is 0.894 mW at
+1.4 V (``signoff run``, drawn core), so the 0.85 mW aimed at is missed.
+
+33. Wake-up at ss_cold slowed by the fold-source gate line
+----------------------------------------------------------
+
+With the regular-threshold fold sources of entry 28 the wake row failed at
+ss_cold: 3.29 mV at 1 us with VIN at 1.4 V (``signoff run``, drawn core),
+against 0.093 mV before. A probe of the bias and gate lines during wake-up
+showed PF, the fold sources' gate line, at VDD until 0.5 us and still
+moving at 1.2 us. PF carries about 410 um2 of gate, the regular devices
+need it 1.4 V below VDD at ss_cold behind their degeneration, and only
+the 4 uA branch sink pulls it down. The fold sources are LVT again, so PF
+swings about 0.9 V, and the sink carries 8 uA (xpfd at twice the width).
+Wake at ss_cold then settled to 0.062 mV at worst, in 0.71 us.
+
+34. Disabled current from the P tail copies
+-------------------------------------------
+
+The disabled row failed at ff_hot with 2.05 uA (2.15 uA once the fold
+sources were LVT again), against 1.51 uA before revision 2. An operating
+point with EN low (a scratch deck of the schematic core) showed 0.31 uA
+of leakage from the P tail copy xpt1 into PT, which the fold-away devices
+copied twice over (0.73 uA in xga1) out of DP1, fed through the P pair
+that the parked VOUT holds on. The copies now reach the fold-away diode
+through an NMOS switch (xpts, gate PD_B), and the diode node is held at
+VSS in sleep (xptp). The disabled bench gave 1.12 uA at ff_hot.
+
+35. Fold nodes over 50 fF of wire after the fold sources grew
+-------------------------------------------------------------
+
+The core drawn for the first cut of revision 2 held DN1 and DN2 to 42 and
+44 fF. The larger fold sources of entry 28 lengthened their row, and the
+extracted netlist (``signoff run signoff/core.toml``, capacitors summed
+for each net) gave 52.5 and 55.2 fF. Fold sources of four fingers instead
+of eight gave 50.3 and 52.6 fF, the fold-away devices at four fingers as
+well 48.1 and 51.1 fF, and a wider spacing of the lines over the strips
+changed nothing. Placing the fold sources in the fold-away row, with four
+fingers, and drawing the top cascodes and the N pair as single-row
+centroids took DN1 and DN2 to 47.7 and 47.3 fF, which is what is drawn.
+
+36. Model settling at ff_hot
+----------------------------
+
+After revision 2 the model bench gave 12.7 and 9.9 % at tt and ss_cold
+but 23.6 % at ff_hot (``signoff run``), where the transistors settle the
+rising step in 80.3 ns and the model in 61.4 ns, and the falling step in
+69.7 against 33.7 ns. The loop fit at ff_hot leaves 22 % in crossover and
+12.8 degrees in margin. Four changes to the fit were run (``signoff sim
+signoff/dhatu.toml model --corner C`` in a scratch copy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - as built (fourth degree, six rounds)
+     - 12.7 %
+     - 9.9 %
+     - 23.6 %
+   * - sixth degree
+     - no fit
+     - no fit
+     - no fit
+   * - end levels weighted four times
+     - 8.3 %
+     - 10.3 %
+     - 25.8 %
+   * - twelve rounds
+     - 24.6 %
+     - 9.8 %
+     - 5.8 %
+   * - twelve damped rounds
+     - 9.7 %
+     - 9.8 %
+     - 41.1 %
+   * - twelve rounds, best round kept
+     - 7.8 %
+     - 9.9 %
+     - 41.3 %
+
+At ff_hot the margin error stays at 11 to 13 degrees in every version,
+so one second pole per level cannot give the transistors' phase there,
+and the model has no element for the slow tail that the tail copy lines
+leave on the falling step at ff_hot (0.37 mV at 80 ns and 0.19 mV at
+100 ns on the settle bench). The fit is left as it was, and the row stays open.

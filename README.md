@@ -91,8 +91,9 @@ The logic and flow figures are in the table of results below.
 
 ## Results
 
-The figures below come from `signoff run signoff/dhatu.toml` with the wake
-timer and the model in, in which the core is the drawn layout extracted by
+The figures below come from one `signoff run signoff/dhatu.toml` of
+revision 2 of the speed path (design review, sections 7 and 8), in which
+the core is the drawn layout extracted by
 the sign-off tool (Magic, capacitance only) and the bias, output, switches
 and logic are their schematics. The typical column is at tt (1.8 V, 27 C)
 and the worst column gives the worst value over tt, ss_cold (1.62 V,
@@ -102,40 +103,49 @@ come from Icarus and the OpenROAD flow.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| settle | at most 0.59 mV | 0.312 mV | 7.48 mV, ss_cold | missed at ss_cold, pending |
-| function_tt | at most 0.59 mV | 0.419 mV | | met |
-| function | at most 0.59 mV | 0.419 mV | 0.419 mV, tt | met |
-| wake | at most 0.59 mV | 0.031 mV (vin 0.2 V) | 0.033 mV, ff_hot | met |
-| inl | at most 0.59 mV | 0.242 mV | 0.429 mV, ff_hot | met |
-| inl_mismatch | at most 0.59 mV | 1.63 mV (sample 26) | | 7 of 30 samples over, pending |
-| ugf_spread | at most 25 % | 37.0 % | 69.7 %, ss_cold | missed, pending |
-| power | at most 0.9 mW | 0.837 mW (vin 1.4 V, CLK at 100 MHz) | | met |
-| disabled | at most 2 uA | (held at ff_hot only) | 1.51 uA, ff_hot, CLK at 20 MHz | met |
-| testbus | at most 0.5 mV | 0.276 mV | 0.296 mV, ss_cold | met |
-| stability_sample | at least 45 deg | 50.2 deg (vin 1.4 V) | 48.2 deg, ff_hot (vin 0.8 V) | met |
-| stability_tester | at least 45 deg | 69.1 deg (vin 1.4 V) | 68.6 deg, ff_hot | met |
-| startup | at most 12 us | 9.69 us | 9.77 us, ss_cold | met |
-| model_settle | at most 15 % | 10.4 % | 12.5 %, ss_cold | met |
+| settle | at most 0.59 mV | 0.222 mV | 0.424 mV, ss_cold | met |
+| function_tt | at most 0.59 mV | 0.303 mV | | met |
+| function | at most 0.59 mV | 0.303 mV | 0.303 mV, tt | met |
+| wake | at most 0.59 mV | 0.067 mV (vin 0.2 V) | 0.067 mV, tt | met |
+| inl | at most 0.59 mV | 0.058 mV | 0.526 mV, ff_hot | met |
+| inl_mismatch | at most 0.59 mV | 1.14 mV (sample 15) | | 12 of 30 samples over, pending |
+| ugf_spread | at most 25 % | 16.1 % | 29.9 %, ss_cold | missed at ss_cold and ff_hot, pending |
+| power | at most 0.9 mW | 0.894 mW (vin 1.4 V, CLK at 100 MHz) | | met |
+| disabled | at most 2 uA | (held at ff_hot only) | 1.12 uA, ff_hot, CLK at 20 MHz | met |
+| testbus | at most 0.5 mV | 0.275 mV | 0.296 mV, ss_cold | met |
+| stability_sample | at least 45 deg | 51.3 deg (vin 1.4 V) | 49.0 deg, ss_cold (vin 1.4 V) | met |
+| stability_tester | at least 45 deg | 68.8 deg (vin 1.4 V) | 68.6 deg, ss_cold | met |
+| startup | at most 12 us | 9.70 us | 9.76 us, ss_cold | met |
+| model_settle | at most 15 % | 12.7 % | 23.6 %, ff_hot | missed at ff_hot, pending |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations | 0 | 0 | | met |
 | flow_setup | at least 0 ns | 5.13 ns (slow and fast, 5% derate) | | met |
 | flow_hold | at least 0 ns | 0.114 ns (slow and fast, 5% derate) | | met |
-| noise_allocation | at most 195 uV | 369 uV | 479 uV, ff_hot | missed, pending |
-| replica_ratio | 47.5 to 52.5 | 50.0 | 49.2, ff_hot | met |
-| replica_gate | at most 3000 ohm | 370 ohm | 1336 ohm, ss_cold | met |
-| testbus_well | at most 300 mV | 85 mV | 89 mV, ss_cold | met |
+| noise_allocation | at most 195 uV | 317 uV (vin 0.8 V) | 471 uV, ff_hot (vin 1.4 V) | missed, pending |
+| slew | at least 50 V/us | 41.3 V/us | 21.2 V/us, ss_cold | missed at tt and ss_cold, pending |
+| ugf_window_low | at least 24 MHz | | 21.2 MHz, ss_cold | missed, pending |
+| ugf_window_high | at most 37 MHz | | 41.9 MHz, ff_hot | missed, pending |
+| routing_skew | at most 10 % | 16.8 % | 20.4 %, ss_cold | missed at tt and ss_cold, pending |
+| load_flatness | at most 20 % | 29.3 % | 35.3 %, ss_cold | missed at tt and ss_cold, pending |
+| branch_current | at least 15 uA | 29.9 uA | 25.0 uA, ss_cold | met |
+| inrange_settle | at most 0.59 mV | 0.168 mV | 1.82 mV, ss_cold | missed at ss_cold, pending |
+| slew_no_cutoff_branch | at least 1 uA | 0 uA | 0 uA | missed, pending |
+| slew_no_cutoff_output | at least 1 uA | 30.0 uA | 8.45 uA, ss_cold | met |
+| replica_ratio | 47.5 to 52.5 | 50.0 | 49.5, ff_hot | met |
+| replica_gate | at most 3000 ohm | 370 ohm | 1337 ohm, ss_cold | met |
+| testbus_well | at most 300 mV | 85 mV | 90 mV, ss_cold | met |
 | ctrl_sleep | at most 0.5 uA | 0.0008 uA | 0.064 uA, ff_hot | met |
-| offset_n_sigma (stretch) | at most 2 mV | 1.89 mV | | met |
-| offset_p_sigma (stretch) | at most 2 mV | 2.89 mV | | missed |
-| noise (stretch) | at most 100 uV | 369 uV | | missed |
+| offset_n_sigma (stretch) | at most 2 mV | 2.43 mV | | missed |
+| offset_p_sigma (stretch) | at most 2 mV | 2.37 mV | | missed |
+| noise (stretch) | at most 100 uV | 317 uV | | missed |
+| inl_sigma (stretch) | at most 0.15 mV | 0.333 mV (schematic core) | | missed |
+| handover_tails (stretch) | recorded | 1.54 at ss_cold, no hysteresis | | recorded |
 
-The mismatch samples drew differently once the timer's cells joined the
-netlist, so inl_mismatch and the offset sigmas moved from the run before
-(13 of 30 over, 2.45 and 2.74 mV). Every open row is listed with its reason
-in `signoff/pending`, and the datasheet (doc/datasheet.rst) gives the
-analysis behind each. While EN is low, VOUT is parked at VDD by a weak
-pull-up, so the sampling capacitor starts every wake from VDD.
+Every open row is listed with its reason in `signoff/pending`, and the
+datasheet (doc/datasheet.rst) gives the analysis behind each. While EN is
+low, VOUT is parked at VDD by a weak pull-up, so the sampling capacitor
+starts every wake from VDD.
 
 ## Set-up
 
