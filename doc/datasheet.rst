@@ -822,18 +822,15 @@ listed with their figures.
      - 2.43 mV (N), 2.37 mV (P)
      - The folded loads add to the pairs' own mismatch.
 
-Two further cases were found at crossings of the specification's ranges
-outside the three sign-off corners, on the build before revision 2 of the
-speed path (``make crossings``, extracted core), and have not been run
-again since:
-INL of 1.24 mV at fast process,
-1.62 V and 125 C with low resistors and capacitors, and a phase margin of
-40.9 degrees with the sampling load at slow process, 1.62 V and -40 C with
-low resistors and capacitors. Neither is mended. The INL comes from the N
-tail running in triode at 1.62 V, and the lost margin from the poles of
-the bottom mirror at VIN = 1.4 V, and the changes to the Miller network
-that restore 45 degrees there lose the model's settling agreement (failure
-log, entries 21 and 22). The INL stretch row over temperature with
+The crossings of the specification's ranges outside the three sign-off
+corners were run again on this version (``make crossings`` commands,
+extracted core). Four figures miss their rows: settling of 0.870 mV and
+an INL of 0.750 mV with the 27 C code (1.24 mV before revision 2) at fast
+process, 1.62 V and 125 C with low resistors and capacitors, and phase
+margins of 44.9 and 39.8 degrees with the sampling load at slow process,
+1.62 V and -40 C, with nominal and with low resistors and capacitors, at
+VIN 1.4 V. None was analysed further (design review, section 8).
+The INL stretch row over temperature with
 each mismatch sample's 27 C code runs outside CI (``make inl-temperature``,
 doc/records) and was last run on the build before revision 2: with the code found at 27 C, 16 of 30 samples exceed
 0.59 mV at -40 C (worst 2.42 mV) and 7 of 30 at 125 C (worst 1.21 mV),

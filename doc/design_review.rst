@@ -858,3 +858,74 @@ for its spec rows on 8 cores. It ran before the pending list was brought
 up to date, so it ended SIGNOFF FAIL on the stale pending row of settle,
 which the run found met. Its figures are those of the README, the
 datasheet (section 4) and signoff/pending.
+
+The crossings of section 4 were run again on this version, outside CI,
+with the commands of ``make crossings`` (the four corners split over
+three streams run side by side, drawn core extracted). Each figure is the worst over the bench's
+input levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow_cold
+     - fast_hot_low
+     - slow_rc_low
+     - fast_rc_high
+   * - startup (at most 12 us)
+     - 9.79
+     - 9.68
+     - 11.46
+     - 9.51
+   * - settle (at most 0.59 mV)
+     - 0.348
+     - 0.870
+     - 0.554
+     - 0.539
+   * - ugf_spread (at most 25 %)
+     - 31.5
+     - 59.0
+     - 36.2
+     - 26.1
+   * - stability_sample (at least 45 deg)
+     - 44.9
+     - 47.3
+     - 39.8
+     - 61.2
+   * - stability_tester (at least 45 deg)
+     - 66.1
+     - 68.3
+     - 63.2
+     - 73.5
+   * - testbus (at most 0.5 mV)
+     - 0.269
+     - 0.249
+     - 0.240
+     - 0.287
+   * - disabled (at most 2 uA)
+     - 0.0016
+     - 0.999
+     - 0.0016
+     - 1.12
+   * - inl, 27 C code (at most 0.59 mV)
+     - 0.114
+     - 0.750
+     - 0.171
+     - 0.263
+
+Against the earlier build, settle at slow_cold fell from 1.81 to
+0.348 mV and inl at fast_hot_low from 1.24 to 0.750 mV, which still
+misses. Three more figures miss: settle at fast_hot_low (0.870 mV,
+against 0.176 mV before), and stability_sample at slow_cold (44.9 degrees
+at 1.4 V, against 47.1) and at slow_rc_low (39.8 degrees, against 40.9).
+None was analysed further, and all stand in the pending list under
+``crossings``. The ugf_spread figures miss at every crossing, as they do
+at the sign-off corners.
+
+With the pending list brought up to date, .ci/run on a clean clone with an
+empty HOME took 1270 s (21 min 10 s) of wall time on 8 cores, as printed by
+its last line, of which the spec rows of signoff/dhatu.toml took 1168 s.
+It ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
+signoff/dhatu.toml, with every figure equal to those of the run above. The
+margin, sampler_ron and switch_step benches feed no row, so CI does not
+run them; the margins quoted in the failure log come from ``signoff sim``.
