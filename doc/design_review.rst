@@ -593,7 +593,7 @@ output stage's compensation. The earlier build was measured first, and
 ten cases (E1 to E10) came out of it. The plan's own review (Design Review
 of the Architecture, R2-1 to R2-5) was read before the change was made.
 The change was then reviewed twice against the specification and the
-plan, each time by a reviewer who had not worked on it. The first review
+plan, each time independently of its design. The first review
 (R3) read the netlist at the first cut and ran the margin and noise
 benches and step probes on the schematic. The second (R4) read the
 revised netlist and ran the wake, disabled, noise and step_currents
@@ -926,6 +926,9 @@ With the pending list brought up to date, .ci/run on a clean clone with an
 empty HOME took 1270 s (21 min 10 s) of wall time on 8 cores, as printed by
 its last line, of which the spec rows of signoff/dhatu.toml took 1168 s.
 It ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
-signoff/dhatu.toml, with every figure equal to those of the run above. The
+signoff/dhatu.toml, with every figure equal to those of the run above.
+Once the crossings below were recorded, the same .ci/run took 1492 s
+(24 min 52 s), of which the spec rows took 1389 s, with the same figures
+and verdicts. The
 margin, sampler_ron and switch_step benches feed no row, so CI does not
 run them; the margins quoted in the failure log come from ``signoff sim``.
