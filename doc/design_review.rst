@@ -927,7 +927,7 @@ empty HOME took 1270 s (21 min 10 s) of wall time on 8 cores, as printed by
 its last line, of which the spec rows of signoff/dhatu.toml took 1168 s.
 It ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
 signoff/dhatu.toml, with every figure equal to those of the run above.
-Once the crossings below were recorded, the same .ci/run took 1492 s
+Once the crossings above were recorded, the same .ci/run took 1492 s
 (24 min 52 s), of which the spec rows took 1389 s, with the same figures
 and verdicts. The
 margin, sampler_ron and switch_step benches feed no row, so CI does not
