@@ -9,17 +9,15 @@ import pytest
 
 from conftest import ROOT
 
-PYTHON = os.environ.get("PYTHON_EXE", "")
+# the Makefile's default when PYTHON_EXE is unset
+PYTHON = os.environ.get("PYTHON_EXE") or "python3"
 
 
+@pytest.fixture(autouse=True, scope="module")
 def klayout_python():
-    if not PYTHON:
-        return False
     found = subprocess.run([PYTHON, "-c", "import klayout.db"], capture_output=True)
-    return found.returncode == 0
-
-
-pytestmark = pytest.mark.skipif(not klayout_python(), reason="no Python with klayout.db in PYTHON_EXE")
+    if found.returncode != 0:
+        pytest.fail(f"{PYTHON} cannot import klayout.db, so the layout script cannot run")
 
 
 def circuit_copy(folder, extra=""):
