@@ -22,11 +22,12 @@ xdut  vdd 0 vin vout en tm t0 t1 t2 t3 t4 t5 tbv tbi clk rdy dhatu
 xsamp vaux 0 vout cs vaux sampler
 xbus  tbv tbi busidle
 
-* Newton from a zero start fails at every input level, and ngspice then
-* falls back on gmin stepping. The output, the output gates and the bias
-* lines are seeded near their levels so that the operating point converges
-* directly. Only nets of the top cells are named, because the drawn core
-* keeps no inner net names.
+* Newton from a zero start fails at every input level. The output, the
+* output gates and the bias lines are seeded near their levels, and at tt
+* the operating point then converges through gmin stepping. At ff_hot it
+* still needs ngspice's transient op, which the sign-off tool notes. Only
+* nets of the top cells are named, because the drawn core keeps no inner
+* net names.
 .nodeset v(vout)={vin} v(xdut.xamp.gp)={vdd-0.72} v(xdut.xamp.gn)=0.62
 + v(xdut.xamp.nb)=0.76 v(xdut.xamp.nc)=0.95 v(xdut.xamp.pb)={vdd-0.83} v(xdut.xamp.pc)={vdd-0.77}
 

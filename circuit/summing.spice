@@ -79,7 +79,7 @@ xbip  BI  PD   VSS  VSS sky130_fd_pr__nfet_01v8     w=1   l=0.5 nf=1 ad=0.29 as=
 * ------------------------------------------------------------------------------
 xbci  BI   NC   DP2  VSS  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.5  nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xbco  GN   NC   DP1  VSS  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.5  nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xbsi  DP2  BI   SBI  VSS  sky130_fd_pr__nfet_01v8     w=12    l=0.75 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ 32 uA
+xbsi  DP2  BI   SBI  VSS  sky130_fd_pr__nfet_01v8     w=12    l=0.75 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ branch current less twice the PT keep-alive
 xbso  DP1  BI   SBO  VSS  sky130_fd_pr__nfet_01v8     w=12    l=0.75 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xgd   PTI  PTI  SGD  VSS  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16  $ half a fold-away device
 xga1  DP1  PTI  SG1  VSS  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=4 ad=6.96 as=10.4 pd=49.16 ps=73.74  $ half the P tail
@@ -93,8 +93,9 @@ xpk   PTI  PB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=2    nf=1 ad=0.5
 xpts  PT   PD_B PTI  VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptp  PTI  PD   VSS  VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Degeneration, 0.15 V at the branch current and at the largest fold-away
-* current, so the loads' noise and mismatch fall without leaving saturation
+* Degeneration, about 0.13 V at the branch current and 0.09 V at the
+* largest fold-away current, so the loads' noise and mismatch fall without
+* leaving saturation
 xrbi  SBI  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=14.7   $ 5 kohm
 xrbo  SBO  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=14.7
 xrgd  SGD  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=14.7   $ 5 kohm, twice xrg1 at half the current

@@ -27,6 +27,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.1, 1.2, 1.3, 1.4)
 STEP = 1e-3
 CODE = 32
+# a step or a code that moves VOUT by less than this has not acted
+LEAST_MOVE = 10e-6
 
 # mV um, from the kit's mismatch coefficients
 PELGROM = {
@@ -60,7 +62,6 @@ xsamp vdd 0 vout cs vdd sampler
 xbus  tbv tbi busidle
 .end
 """
-
 
 
 def with_gate_sources(text, names):
@@ -98,8 +99,11 @@ def main():
             devices[name] = (block, area, model)
 
     wrapper = (ROOT / "benches" / "schematic_core.spice").read_text()
-    wrapper = wrapper.replace("$ROOT/circuit/input_pairs.spice", str(folder / "input_pairs.spice"))
-    wrapper = wrapper.replace("$ROOT/circuit/summing.spice", str(folder / "summing.spice"))
+    for block in DEVICES:
+        include = f"$ROOT/circuit/{block}.spice"
+        if include not in wrapper:
+            raise SystemExit(f"vth_sweep: the schematic core does not include {include}")
+        wrapper = wrapper.replace(include, str(folder / f"{block}.spice"))
     (folder / "schematic_core.spice").write_text(wrapper)
 
     netlist = folder / "vth_sweep.sp"
@@ -124,12 +128,16 @@ def main():
         spice.command(f"alter {source} dc = {-STEP}")
         changes[name] = sweep()[1] - base
         spice.command(f"alter {source} dc = 0")
+        if np.max(np.abs(changes[name])) < LEAST_MOVE:
+            raise SystemExit(f"vth_sweep: a step in {name} did not move the output")
 
     # reset restores every source, so the trim's shape comes last
     spice.command(f"alterparam code={CODE + 1}")
     spice.command("reset")
     shape = sweep()[1] - base
     spice.close()
+    if np.max(np.abs(shape)) < LEAST_MOVE:
+        raise SystemExit(f"vth_sweep: trim code {CODE + 1} did not move the output")
     basis = np.column_stack((np.ones_like(vin), vin, shape))
 
     total = 0.0
