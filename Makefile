@@ -28,7 +28,7 @@ $(VENV)/.done: requirements.txt
 # Logic
 # ------------------------------------------------------------------------------
 # The committed circuit/ctrl.spice must equal what the synthesis gives now.
-logic: build/ctrl/ctrl.spice
+logic: build/ctrl/ctrl.spice build/ctrl/cells.spice
 	cmp -s build/ctrl/ctrl.spice circuit/ctrl.spice || \
 	  { echo "circuit/ctrl.spice is stale: cp build/ctrl/ctrl.spice circuit/"; exit 1; }
 
@@ -38,6 +38,12 @@ build/ctrl/ctrl.v: rtl/ctrl.sv rtl/synth.ys
 
 build/ctrl/ctrl.spice: build/ctrl/ctrl.v rtl/ctrl_spice.py
 	$(PYTHON_SYSTEM) rtl/ctrl_spice.py --netlist $< --output $@
+
+# The kit's layouts of the cells in ctrl.spice, extracted by Magic, which the
+# benches simulate in place of the kit's schematic cell netlists.
+build/ctrl/cells.spice: circuit/ctrl.spice rtl/ctrl_cells.py
+	mkdir -p build/ctrl
+	$(PYTHON_SYSTEM) rtl/ctrl_cells.py --netlist $< --output $@
 
 # Stock OpenROAD flow on the logic, a few minutes, into build/flow
 flow: venv

@@ -3,6 +3,8 @@ dhatu power bench
 * power.sp  enabled supply power at a DC input
 * ==============================================================================
 * CLK runs at 100 MHz, so the gated clock of the wake timer's flops counts.
+* The timer counts over 100 to 400 ns and has set RDY by 800 ns, which the
+* post step checks before it averages each window.
 .include $ROOT/circuit/dhatu.spice
 .include $ROOT/benches/loads.spice
 
@@ -23,8 +25,8 @@ xbus  tbv tbi busidle
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save i(vdd) v(vdd)
-tran 0.5n 400n 0 2n
-wrdata power.txt i(vdd) v(vdd)
+save i(vdd) v(vdd) v(rdy)
+tran 0.5n 1050n 0 2n
+wrdata power.txt i(vdd) v(vdd) v(rdy)
 .endc
 .end

@@ -169,13 +169,26 @@ def mean_over(time, value, start, stop):
     return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+# Power windows: the wake timer counting from a DC start, then after RDY
+COUNTING = (100e-9, 400e-9)
+READY = (800e-9, 1000e-9)
+
+
 def power():
     data = table("power.txt")
     time = data["time"]
-    current = mean_over(time, supply_current(data), 100e-9, time[-1])
     vdd = float(np.mean(data["v(vdd)"]))
-    print(f"idd_ua = {current * 1e6:.3f}")
-    print(f"enabled_mw = {current * vdd * 1e3:.5f}")
+    current = supply_current(data)
+    for (start, stop), ready, name in ((COUNTING, False, "counting"), (READY, True, "ready")):
+        high = data["v(rdy)"][(time >= start) & (time <= stop)] > vdd / 2
+        if high.size == 0 or (not high.all() if ready else high.any()):
+            raise measure.MeasureError(f"power: RDY is not {'high' if ready else 'low'} "
+                                       f"over the {name} window, {start * 1e9:g} to {stop * 1e9:g} ns")
+    counting = mean_over(time, current, *COUNTING)
+    ready = mean_over(time, current, *READY)
+    print(f"idd_ua = {counting * 1e6:.3f}")
+    print(f"enabled_mw = {counting * vdd * 1e3:.5f}")
+    print(f"ready_mw = {ready * vdd * 1e3:.5f}")
 
 
 def disabled():

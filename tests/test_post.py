@@ -70,13 +70,40 @@ def test_testbus_worst_in_either_direction(tmp_path, monkeypatch, capsys):
     assert got["worst_v"] == pytest.approx(vout[10], abs=1e-4)
 
 
+def power_record(tmp_path, ready_at=640e-9):
+    """300 uA while the timer counts, 250 uA once RDY is high."""
+    time = np.linspace(0, 1050e-9, 2101)
+    rdy = np.where(time >= ready_at, 1.8, 0.0)
+    current = np.where(time >= ready_at, 250e-6, 300e-6)
+    write_table(tmp_path / "power.txt", {"time": time, "i(vdd)": -current, "v(vdd)": np.full_like(time, 1.8),
+                                         "v(rdy)": rdy})
+
+
 def test_power_from_supply_current(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 400e-9, 401)
-    write_table(tmp_path / "power.txt", {"time": time, "i(vdd)": np.full_like(time, -300e-6),
-                                         "v(vdd)": np.full_like(time, 1.8)})
+    power_record(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.power()
-    assert figures(capsys.readouterr().out)["enabled_mw"] == pytest.approx(0.54)
+    got = figures(capsys.readouterr().out)
+    assert got["enabled_mw"] == pytest.approx(0.54)
+    assert got["ready_mw"] == pytest.approx(0.45)
+    assert got["idd_ua"] == pytest.approx(300)
+
+
+@pytest.mark.parametrize("ready_at", [300e-9, 900e-9, 2e-6])
+def test_power_fails_when_rdy_misses_its_windows(tmp_path, monkeypatch, ready_at):
+    power_record(tmp_path, ready_at)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(post.measure.MeasureError, match="RDY"):
+        post.power()
+
+
+def test_power_short_record_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 400e-9, 401)
+    write_table(tmp_path / "power.txt", {"time": time, "i(vdd)": np.full_like(time, -300e-6),
+                                         "v(vdd)": np.full_like(time, 1.8), "v(rdy)": np.zeros_like(time)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(post.measure.MeasureError):
+        post.power()
 
 
 # ------------------------------------------------------------------------------

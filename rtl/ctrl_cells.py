@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# ctrl_cells.py  extract the kit layouts of the cells ctrl uses
+# ==============================================================================
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CELL_LAYOUTS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/mag"
+CELL_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+MAGIC_RC = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
+KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
+
+# Capacitance only, every coupling kept, with the devices' junction areas.
+EXTRACT = """\
+load {layout}
+select top cell
+extract do local
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -o {output}
+"""
+
+
+class ExtractError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cells and their pins
+# ------------------------------------------------------------------------------
+def used_cells(netlist):
+    """Kit cell names instantiated in a SPICE netlist, in order of first use."""
+    if not netlist.is_file():
+        raise ExtractError(f"netlist not found: {netlist}")
+    cells = []
+    for line in netlist.read_text().splitlines():
+        if line[:1].lower() == "x":
+            name = line.split()[-1]
+            if KIT_CELL.fullmatch(name) and name not in cells:
+                cells.append(name)
+    if not cells:
+        raise ExtractError(f"{netlist}: no kit cells")
+    return cells
+
+
+def subckt_pins(text):
+    """Ports of each .subckt in SPICE text, continuation lines joined."""
+    pins = {}
+    current = None
+    for line in text.splitlines():
+        if line.lower().startswith(".subckt"):
+            fields = line.split()
+            current = fields[1]
+            pins[current] = [f for f in fields[2:] if "=" not in f]
+        elif line.startswith("+") and current is not None:
+            pins[current] += [f for f in line[1:].split() if "=" not in f]
+        else:
+            current = None
+    return pins
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+def extract(cells, work):
+    script = []
+    for cell in cells:
+        layout = CELL_LAYOUTS / f"{cell}.mag"
+        if not layout.is_file():
+            raise ExtractError(f"no kit layout for {cell}: {layout}")
+        script.append(EXTRACT.format(layout=layout, output=f"{cell}.spice"))
+    script.append("quit -noprompt\n")
+    (work / "extract.tcl").write_text("".join(script))
+
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC), "extract.tcl"]
+    try:
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=300)
+    except FileNotFoundError as error:
+        raise ExtractError("magic not found") from error
+    except subprocess.TimeoutExpired as error:
+        raise ExtractError("magic did not finish within 300 s") from error
+    (work / "magic.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ExtractError(f"magic exited with {result.returncode}, see {work / 'magic.log'}")
+
+
+def collect(cells, work, kit_pins):
+    """The extracted subcircuits, each with the kit netlist's port order."""
+    blocks = []
+    for cell in cells:
+        path = work / f"{cell}.spice"
+        if not path.is_file():
+            raise ExtractError(f"magic wrote no netlist for {cell}, see {work / 'magic.log'}")
+        text = path.read_text()
+        match = re.search(rf"^\.subckt {cell}\b.*?^\.ends\b", text, re.M | re.S)
+        if not match:
+            raise ExtractError(f"{path}: no subcircuit {cell}")
+        pins = subckt_pins(match.group(0)).get(cell)
+        if pins != kit_pins.get(cell):
+            raise ExtractError(f"{cell}: extracted ports {pins} differ from the kit netlist's {kit_pins.get(cell)}")
+        transistors = [line for line in match.group(0).splitlines() if re.search(r"\s\S*fet\S*\s", line)]
+        if any(not re.search(r"\bad=\S+.*\bas=", line) for line in transistors):
+            raise ExtractError(f"{cell}: an extracted transistor carries no junction areas")
+        blocks.append(match.group(0))
+    return blocks
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Extract the kit layouts of the cells in a ctrl netlist.")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "circuit/ctrl.spice")
+    parser.add_argument("--output", type=Path, default=ROOT / "build/ctrl/cells.spice")
+    arguments = parser.parse_args()
+
+    try:
+        if not CELL_LIBRARY.is_file():
+            raise ExtractError(f"cell library not found: {CELL_LIBRARY}")
+        cells = used_cells(arguments.netlist)
+        arguments.output.parent.mkdir(parents=True, exist_ok=True)
+        work = Path(tempfile.mkdtemp(prefix="ctrl_cells_", dir=arguments.output.parent)).resolve()
+        extract(cells, work)
+        blocks = collect(cells, work, subckt_pins(CELL_LIBRARY.read_text()))
+    except ExtractError as error:
+        sys.exit(f"ctrl_cells.py: error: {error}")
+    shutil.rmtree(work)
+
+    netlist = os.path.relpath(arguments.netlist, ROOT)
+    header = [
+        f"* Generated by rtl/ctrl_cells.py: the kit layouts of the cells in {netlist}, extracted by Magic",
+        "* (capacitance only, with junction areas and the wiring inside each cell). Not committed.",
+    ]
+    arguments.output.write_text("\n".join(header) + "\n\n" + "\n\n".join(blocks) + "\n")
+    print(f"ctrl_cells.py: wrote {len(blocks)} extracted cells to {arguments.output}")
+
+
+if __name__ == "__main__":
+    main()
