@@ -75,7 +75,7 @@ build/model/dhatu.osdi: model/dhatu.va
 
 model-fit: $(MODEL_FIT)/dhatu_fit.model
 
-$(MODEL_FIT)/dhatu_fit.model: build/model/dhatu.osdi build/layout/core.gds $(VENV)/.done \
+$(MODEL_FIT)/dhatu_fit.model: build/model/dhatu.osdi build/layout/core.gds $(VENV)/.done build/ctrl/cells.spice \
                               dhatu/model_bench.py dhatu/fit.py $(wildcard circuit/*.spice) \
                               benches/settle.sp benches/loads.spice
 	signoff sim signoff/dhatu.toml model --corner tt --out build/model/fit
@@ -90,7 +90,7 @@ sfdr: model-fit
 # ------------------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
-sim: venv
+sim: venv build/ctrl/cells.spice
 	signoff sim signoff/dhatu.toml $(BENCH) --corner $(CORNER)
 
 test: venv

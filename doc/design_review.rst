@@ -932,3 +932,69 @@ Once the crossings above were recorded, the same .ci/run took 1492 s
 and verdicts. The
 margin, sampler_ron and switch_step benches feed no row, so CI does not
 run them; the margins quoted in the failure log come from ``signoff sim``.
+
+9. Review of the low-power wake timer
+-------------------------------------
+
+With the logic's kit cells extracted from their layouts, enabled power at
+tt reached 0.928 mW while the timer counted, because all nine flops ran
+on the gated clock (failure log, entry 37). The timer was rebuilt as a
+ripple counter behind a clock gate.
+
+The change to the logic block was reviewed against the specification
+before the sign-off run, by reading the RTL, the synthesis, netlist and
+extraction scripts, the flow's constraints and the power bench, and by
+running the Icarus testbenches, OpenSTA on the routed design and ngspice
+decks of the logic alone with extracted cells: EN rising in either phase
+of CLK at tt and at ff, 1.98 V, -40 C, a full count checked for glitches
+on RDY, the reset release of each stage, and the routed netlist with its
+wire capacitance. The function, wake, settle and disabled benches, power
+at ss and ff, the settling time of a metastable synchroniser stage and the
+least EN pulse were not part of the review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Action
+   * - L1
+     - The routed logic carried a clock tree of ten clkbuf_8 cells, seven
+       of them switching at 100 MHz while EN is high. A deck of the routed
+       netlist drew 60.6 uA while counting, against 16.9 uA for
+       circuit/ctrl.spice, which puts the whole buffer near 0.97 mW.
+     - blocker
+     - Fixed. The flow takes the tree's buffers out after clock tree
+       synthesis (flow/unbuffer_clock.tcl), and the row flow_clock_tree
+       holds the routed logic to none. The routed logic then drew 18.0 uA
+       counting and 7.1 uA after RDY (failure log, entry 37).
+   * - L2
+     - rtl/ctrl_spice.py passed a flop clocked from a ripple stage but not
+       held in reset by EN, which sees an edge when that stage resets as
+       EN falls.
+     - minor
+     - Fixed. Such a flop must be held in reset too; two test cases.
+   * - L3
+     - After an RTL change and the copy of the new netlist, ``make sim``
+       did not extract the cells again, and a cell missing from the
+       extraction falls back to the kit's schematic netlist unnoticed.
+     - minor
+     - ``make sim`` and the model fit now depend on the extraction, which
+       fails when Magic writes no netlist for a cell of circuit/ctrl.spice.
+   * - L4
+     - The routed logic adds a delay buffer (clkdlybuf4s15_1) on every port
+       but CLK, and a hold buffer, which circuit/ctrl.spice and so the
+       benches do not have. This predates the change.
+     - note
+     - Not mended. The README states it; the buffers sit on static lines
+       and on RDY, so the power figures are not moved by more than the
+       0.8 uA that the routed deck shows in all.
+
+The review found the logic sound in every case it ran: RDY on the 65th
+edge after EN rising in the low phase, between 63.7 and 64.5 periods with
+EN rising in the high phase, no glitch on RDY over a full count, and the
+reset release of stage 0 at least 0.55 ns from its clock edge at ff,
+1.98 V and 125 C. Both false paths of flow/ripple.sdc were found to be
+false, and OpenSTA leaves nothing else untimed but the static decode
+lines.

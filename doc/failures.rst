@@ -1311,3 +1311,57 @@ so one second pole per level cannot give the transistors' phase there,
 and the model has no element for the slow tail that the tail copy lines
 leave on the falling step at ff_hot (0.37 mV at 80 ns and 0.19 mV at
 100 ns on the settle bench). The fit is left as it was, and the row stays open.
+
+37. Enabled power over the limit with the logic's cells extracted
+-----------------------------------------------------------------
+
+The logic had been simulated from the kit's schematic cell netlists, which
+carry no junction areas and no wiring inside the cells. With the kit's
+cell layouts extracted by Magic in their place (rtl/ctrl_cells.py), the
+power bench gave 0.928 mW at VIN 1.4 V while the wake timer counted and
+0.906 mW after RDY, against 0.894 mW before (``signoff sim
+signoff/dhatu.toml power --corner tt``, drawn core, CLK at 100 MHz). The
+gated clock drove all nine flops for as long as EN was high. A deck of
+the logic alone on a supply of its own, with CLK at 100 MHz from a kit
+buffer, drew 39.3 uA while counting and 26.5 uA after RDY, and one
+clocked flop with steady data cost 2.8 uA (2.4 uA inside the cell and
+0.4 uA for its clock pin).
+
+The counter was rebuilt for clock power in three steps, each run on that
+deck of the logic alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic
+     - Counting
+     - After RDY
+   * - synchronous counter, nine flops on the gated clock
+     - 39.3 uA
+     - 26.5 uA
+   * - ripple counter, synchroniser on the gated clock
+     - 21.3 uA
+     - 10.2 uA
+   * - ripple counter, synchroniser behind a kit clock gate
+     - 17.9 uA
+     - 6.8 uA
+   * - the same with the smallest flops
+     - 17.3 uA
+     - 6.8 uA
+
+The last is what is built. The power bench then gave 0.888 mW while
+counting and 0.870 mW after RDY at VIN 1.4 V. Smaller inverters and gates
+inside the counter would save about 1 uA more, but Yosys's mapping keeps
+the drive strengths that the ports need for every cell.
+
+The review of the change (design review, section 9) simulated the routed
+logic, typed out from the flow's netlist with its SPEF wire capacitance and
+the extracted cells, and found 60.6 uA while counting. Clock tree
+synthesis had put ten clkbuf_8 cells on the two gated clocks, seven of
+them switching for as long as EN is high, for three to five flops. Clock
+trees of clkbuf_1 cells still gave 22.4 uA on the same deck. The flow now
+takes the tree's buffers out after clock tree synthesis, and the routed
+logic then drew 18.0 uA while counting and 7.1 uA after RDY, against
+17.2 and 6.8 uA for circuit/ctrl.spice. These routed runs were made once,
+outside CI, from scratch decks in the form of the power bench with the
+logic alone.

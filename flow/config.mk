@@ -35,3 +35,11 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA       = 0 0 60 60
 export CORE_AREA      = 5 5 55 55
 export PLACE_DENSITY  = 0.40
+
+# ------------------------------------------------------------------------------
+# Clock tree
+# ------------------------------------------------------------------------------
+# CTS builds its tree without delay buffers or dummy loads, and the hook
+# takes the tree's buffers out again (flow/unbuffer_clock.tcl).
+export CTS_ARGS     = -no_insertion_delay -dont_use_dummy_load
+export POST_CTS_TCL = $(FLOW_DIR)unbuffer_clock.tcl

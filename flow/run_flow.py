@@ -23,6 +23,7 @@ define_corners slow fast
 read_liberty -corner slow {slow}
 read_liberty -corner fast {fast}
 read_sdc {sdc}
+read_sdc {ripple}
 read_spef -corner slow {results}/6_final.spef
 read_spef -corner fast {results}/6_final.spef
 set_propagated_clock [all_clocks]
@@ -69,6 +70,16 @@ def drc_count(path):
     return int(text)
 
 
+def clock_tree_cells(path):
+    """Instances that CTS names as its own: tree buffers, delay buffers and dummy loads."""
+    if not path.is_file():
+        raise FlowError(f"no routed netlist {path}")
+    text = path.read_text()
+    if not re.search(r"^\s*module\s+ctrl\b", text, re.M):
+        raise FlowError(f"{path} holds no module ctrl")
+    return len(re.findall(r"^\s*sky130_fd_sc_hd__\w+\s+(?:clkbuf|delaybuf|clkload)\w*\s*\(", text, re.M))
+
+
 def slacks(text):
     """Worst setup and hold slack over both corners, as OpenSTA reports them."""
     found = {}
@@ -105,6 +116,10 @@ def main():
         drc = drc_count(reports / "6_drc_count.rpt")
         print(f"# route {route}, antenna {antenna}, KLayout DRC {drc}", file=sys.stderr)
 
+        # clock tree left in the routed logic
+        tree = clock_tree_cells(results / "6_final.v")
+        print(f"# clock tree cells {tree}", file=sys.stderr)
+
         # slack at both corners, derated by the SDC
         libraries = dict(re.findall(r"^(SLOW|FAST)_LIB_FILES: (\S+)$",
                                     run([*make, "-s", "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"],
@@ -113,12 +128,14 @@ def main():
             raise FlowError("the flow named no single slow and fast Liberty file")
         script = WORK / "sta.tcl"
         script.write_text(STA.format(results=results, sdc=ROOT / "flow" / "ctrl.sdc",
+                                     ripple=ROOT / "flow" / "ripple.sdc",
                                      slow=libraries["SLOW"], fast=libraries["FAST"]))
         setup, hold = slacks(run(["openroad", "-no_init", "-no_splash", "-exit", script], WORK / "sta.log"))
     except FlowError as error:
         sys.exit(f"flow: {error}")
 
     print(f"violations = {route + antenna + drc}")
+    print(f"clock_tree_cells = {tree}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
 

@@ -15,11 +15,13 @@ module ctrl #(
     output logic RDY
 );
 
-    // The synchroniser takes the first two clock edges, so the counter
-    // counts the rest up to the edge that ends WAKE_CYCLES full periods.
+    // The synchroniser takes the first two clock edges and the counter the
+    // rest, up to the edge that ends WAKE_CYCLES full periods.
     localparam int SYNC_STAGES = 2;
-    localparam int LAST        = WAKE_CYCLES - SYNC_STAGES;
-    localparam int WIDTH       = $clog2(LAST + 1);
+    localparam int WIDTH       = $clog2(WAKE_CYCLES);
+
+    if (WAKE_CYCLES != (1 << WIDTH) + SYNC_STAGES - 2)
+        $error("the ripple counter needs WAKE_CYCLES = 2**WIDTH + SYNC_STAGES - 2");
 
     // Power-down lines
     assign PD   = ~EN;
@@ -37,28 +39,50 @@ module ctrl #(
     assign clock = EN & CLK;
 
     // Reset synchroniser
+    // Its stages are clocked only until they release the counter, through a
+    // kit clock gate whose latch holds the enable while the clock is high.
     logic [SYNC_STAGES-1:0] sync;
     logic                   run;
+    logic                   sync_clock;
 
-    always_ff @(posedge clock or negedge EN)
+    sky130_fd_sc_hd__dlclkp_1 sync_gate (
+        .CLK  (clock),
+        .GATE (~run),
+        .GCLK (sync_clock)
+    );
+
+    always_ff @(posedge sync_clock or negedge EN)
         if (!EN) sync <= '0;
         else     sync <= {sync[SYNC_STAGES-2:0], 1'b1};
 
     assign run = sync[SYNC_STAGES-1];
 
-    // Wake counter
+    // Ripple counter
+    // Only the first stage runs on the gated clock, and each later stage
+    // toggles when the one before falls, so the counter costs about two
+    // flops' clock power at the CLK rate instead of WIDTH. The first stage
+    // holds once every bit is set, which stops the whole counter.
     logic [WIDTH-1:0] count;
-    logic             ready;
+    logic [WIDTH-1:0] count_n;
+    logic             full;
+
+    assign count_n = ~count;
+    assign full    = &count;
 
     always_ff @(posedge clock or negedge run)
-        if (!run) begin
-            count <= '0;
-            ready <= 1'b0;
-        end else begin
-            if (count != WIDTH'(LAST)) count <= count + 1'b1;
-            ready <= (count == WIDTH'(LAST));
-        end
+        if (!run) count[0] <= 1'b0;
+        else      count[0] <= count[0] ^ ~full;
 
-    assign RDY = ready;
+    for (genvar stage = 1; stage < WIDTH; stage++) begin : ripple
+        always_ff @(posedge count_n[stage-1] or negedge run)
+            if (!run) count[stage] <= 1'b0;
+            else      count[stage] <= count_n[stage];
+    end
+
+    // Ready
+    // The count only rises, and a carry clears the lower bits before it sets
+    // the next, so every bit is set only from the edge that brings the count
+    // to its end, and full has no glitch.
+    assign RDY = full;
 
 endmodule

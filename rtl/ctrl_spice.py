@@ -20,6 +20,8 @@ SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 OPEN_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
 FLOP = re.compile(r"sky130_fd_sc_hd__df\w+")
 CLOCK_GATE = re.compile(r"sky130_fd_sc_hd__and2_\d+")
+RIPPLE_BUFFER = re.compile(r"sky130_fd_sc_hd__(inv|buf)_\d+")
+LATCH_GATE = re.compile(r"sky130_fd_sc_hd__dlclkp_\d+")
 PORT_WIRE_LOAD = "20f"
 RULE = "* " + "-" * 78
 
@@ -152,21 +154,65 @@ def read_netlist(path):
 # Clock gate
 # ------------------------------------------------------------------------------
 def check_clock(cells):
-    """Every flop must be clocked by one plain AND cell of EN and CLK."""
-    flops = [(name, connections) for cell_type, name, connections in cells if FLOP.fullmatch(cell_type)]
+    """Every flop is clocked by the one AND cell of EN and CLK, through kit
+    clock gates, or by an inverter or buffer of a ripple stage that is held
+    in reset while EN is low, so no flop sees an edge while the buffer sleeps."""
+    flops = {name: connections for cell_type, name, connections in cells if FLOP.fullmatch(cell_type)}
     if not flops:
         raise NetlistError("no flops found")
-    clocks = {connections.get("CLK") for _, connections in flops}
-    if len(clocks) != 1 or None in clocks:
-        raise NetlistError(f"flops are clocked by {sorted(map(str, clocks))}, expected one gated clock")
-    clock = clocks.pop()
-    drivers = [(cell_type, connections) for cell_type, _, connections in cells
-               if clock in (connections.get("X"), connections.get("Y"))]
-    if len(drivers) != 1:
-        raise NetlistError(f"clock net {clock} has {len(drivers)} drivers, expected one AND cell")
-    cell_type, connections = drivers[0]
-    if not CLOCK_GATE.fullmatch(cell_type) or {connections.get("A"), connections.get("B")} != {"EN", "CLK"}:
-        raise NetlistError(f"clock net {clock} is driven by {cell_type}, expected an and2 cell of EN and CLK")
+    drivers = {}
+    for cell_type, name, connections in cells:
+        for pin in ("X", "Y", "Q", "GCLK"):
+            if pin in connections:
+                drivers.setdefault(connections[pin], []).append((cell_type, name, connections))
+
+    def driver(net):
+        found = drivers.get(net, [])
+        if len(found) != 1:
+            raise NetlistError(f"clock net {net} has {len(found)} drivers")
+        return found[0]
+
+    def held_in_reset(net, seen):
+        """EN itself, or the output of a flop that EN low holds in reset."""
+        if net == "EN":
+            return True
+        found = drivers.get(net, [])
+        if len(found) != 1:
+            return False
+        cell_type, name, connections = found[0]
+        if not FLOP.fullmatch(cell_type) or name in seen or "RESET_B" not in connections:
+            return False
+        return held_in_reset(connections["RESET_B"], seen | {name})
+
+    def check(net, seen, flop):
+        if net is None:
+            raise NetlistError(f"flop {flop} has no clock")
+        cell_type, name, connections = driver(net)
+        if CLOCK_GATE.fullmatch(cell_type):
+            if {connections.get("A"), connections.get("B")} != {"EN", "CLK"}:
+                raise NetlistError(f"clock net {net} is driven by {cell_type} of "
+                                   f"{connections.get('A')} and {connections.get('B')}, expected EN and CLK")
+            return net
+        if LATCH_GATE.fullmatch(cell_type):
+            return check(connections.get("CLK"), seen, flop)
+        if not RIPPLE_BUFFER.fullmatch(cell_type):
+            raise NetlistError(f"clock net {net} is driven by {cell_type}, expected an and2 cell of EN and CLK "
+                               f"or a ripple stage's inverter")
+        stage = connections.get("A")
+        stage_type, stage_name, stage_connections = driver(stage)
+        if not FLOP.fullmatch(stage_type) or stage_name in seen:
+            raise NetlistError(f"clock net {net} comes from {stage_type} {stage_name}, not a ripple stage")
+        if not held_in_reset(stage_connections.get("RESET_B"), frozenset()):
+            raise NetlistError(f"ripple stage {stage_name} behind clock net {net} is not held in reset while EN is low")
+        # The stage's reset on EN low is an edge on this clock, which the
+        # flop must not take.
+        if not held_in_reset(flops[flop].get("RESET_B"), frozenset()):
+            raise NetlistError(f"flop {flop} on ripple clock {net} is not held in reset while EN is low")
+        return check(stage_connections.get("CLK"), seen | {stage_name}, stage_name)
+
+    roots = {check(connections.get("CLK"), frozenset({name}), name) for name, connections in flops.items()}
+    if len(roots) != 1:
+        raise NetlistError(f"flops are clocked from {sorted(roots)}, expected one gated clock")
 
 
 # ------------------------------------------------------------------------------

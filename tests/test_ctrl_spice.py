@@ -28,6 +28,36 @@ def test_clock_not_from_an_and_of_en_fails(cases, name):
         ctrl_spice.check_clock(ctrl_spice.read_netlist(cases / name))
 
 
+def test_ripple_stages_and_clock_gate_pass(cases):
+    cells = ctrl_spice.read_netlist(cases / "ctrl_ripple.v")
+    ctrl_spice.check_clock(cells)
+    spice = ctrl_spice.write_spice(cells, ctrl_spice.read_cell_pins(ctrl_spice.CELL_LIBRARY), "ctrl_ripple.v",
+                                   ctrl_spice.read_wire_load(ctrl_spice.LIBERTY))
+    assert "x_7_ clock run_n VSS VSS VDD VDD gated sky130_fd_sc_hd__dlclkp_1" in spice
+    assert "x_11_ first_n one run VSS VSS VDD VDD RDY sky130_fd_sc_hd__dfrtp_1" in spice
+
+
+@pytest.mark.parametrize("change, message", [
+    # a ripple stage that EN low does not hold in reset
+    ((".D(first_n), .Q(first), .RESET_B(run)", ".D(first_n), .Q(first), .RESET_B(one)"), "not held in reset"),
+    # a flop on a ripple clock that EN low does not hold in reset
+    ((".D(one), .Q(RDY), .RESET_B(run)", ".D(one), .Q(RDY), .RESET_B(one)"), "_11_ on ripple clock"),
+    (("sky130_fd_sc_hd__dfrtp_1 _11_ (.CLK(first_n), .D(one), .Q(RDY), .RESET_B(run))",
+      "sky130_fd_sc_hd__dfxtp_1 _11_ (.CLK(first_n), .D(one), .Q(RDY))"), "_11_ on ripple clock"),
+    # a stage clocked from a gate that is not an inverter or buffer
+    (("sky130_fd_sc_hd__inv_2 _10_", "sky130_fd_sc_hd__clkinv_2 _10_"), "clkinv_2"),
+    # the clock gate fed by the ungated clock
+    ((".CLK(clock), .GATE(run_n)", ".CLK(CLK), .GATE(run_n)"), "0 drivers"),
+])
+def test_ripple_stage_faults_fail(cases, tmp_path, change, message):
+    netlist = tmp_path / "ctrl.v"
+    text = (cases / "ctrl_ripple.v").read_text()
+    assert change[0] in text
+    netlist.write_text(text.replace(*change))
+    with pytest.raises(ctrl_spice.NetlistError, match=message):
+        ctrl_spice.check_clock(ctrl_spice.read_netlist(netlist))
+
+
 def test_open_flop_pin_fails(cases, tmp_path):
     netlist = tmp_path / "ctrl.v"
     netlist.write_text((cases / "ctrl_gated.v").read_text().replace(".RESET_B(EN)", ""))

@@ -62,3 +62,43 @@ def test_metric(tmp_path):
         run_flow.metric(metrics, "detailedroute__antenna__violating__nets")
     with pytest.raises(run_flow.FlowError):
         run_flow.metric(tmp_path / "missing.json", "detailedroute__route__drc_errors")
+
+
+ROUTED = """\
+module ctrl (CLK, EN, RDY);
+ input CLK;
+ input EN;
+ output RDY;
+ sky130_fd_sc_hd__and2_2 _15_ (.A(EN),
+    .B(CLK),
+    .X(clock));
+ sky130_fd_sc_hd__clkbuf_1 clkbuf_0_clock (.A(clock),
+    .X(clknet_0_clock));
+ sky130_fd_sc_hd__clkbuf_8 delaybuf_0_clk (.A(clknet_0_clock),
+    .X(net9));
+ sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(net9));
+ sky130_fd_sc_hd__clkdlybuf4s15_1 input2 (.A(EN),
+    .X(net1));
+ sky130_fd_sc_hd__dfrtp_1 _21_ (.CLK(net9),
+    .D(net1),
+    .RESET_B(EN),
+    .Q(RDY));
+endmodule
+"""
+
+
+def test_clock_tree_cells_counts_what_cts_names(tmp_path):
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text(ROUTED)
+    assert run_flow.clock_tree_cells(netlist) == 3
+    netlist.write_text(ROUTED.replace("clkbuf_0_clock", "_30_").replace("delaybuf_0_clk", "_31_"))
+    assert run_flow.clock_tree_cells(netlist) == 1
+
+
+@pytest.mark.parametrize("text", ["", "module other (A);\nendmodule\n"])
+def test_clock_tree_cells_without_the_netlist_fails(tmp_path, text):
+    netlist = tmp_path / "6_final.v"
+    if text:
+        netlist.write_text(text)
+    with pytest.raises(run_flow.FlowError):
+        run_flow.clock_tree_cells(netlist)

@@ -50,16 +50,22 @@ def test_design_passes(tmp_path):
     assert figures == {"failures": 0, "reset_unknowns": 0}
 
 
-@pytest.mark.parametrize("cycles", ["63", "65"])
-def test_count_off_by_one_fails(tmp_path, cycles):
+@pytest.mark.parametrize("cycles", ["32", "128"])
+def test_count_too_short_or_too_long_fails(tmp_path, cycles):
     code, figures = bench_in_copy(tmp_path, ("WAKE_CYCLES = 64", f"WAKE_CYCLES = {cycles}"))
     assert code == 0
     assert figures["failures"] > 0
 
 
+def test_count_one_edge_short_fails(tmp_path):
+    code, figures = bench_in_copy(tmp_path, ("assign full    = &count;", "assign full    = &count[WIDTH-1:1];"))
+    assert code == 0
+    assert figures["failures"] > 0
+
+
 def test_counter_without_reset_leaves_rdy_unknown(tmp_path):
-    edit = ("always_ff @(posedge clock or negedge run)\n        if (!run) begin",
-            "always_ff @(posedge clock)\n        if (1'b0) begin")
+    edit = ("always_ff @(posedge clock or negedge run)\n        if (!run) count[0] <= 1'b0;",
+            "always_ff @(posedge clock)\n        if (1'b0) count[0] <= 1'b0;")
     code, figures = bench_in_copy(tmp_path, edit)
     assert code == 0
     assert figures["reset_unknowns"] == 1

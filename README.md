@@ -61,31 +61,57 @@ The logic block ctrl decodes EN and TM and holds the wake timer. EN gates
 CLK through a plain AND cell (sky130_fd_sc_hd__and2_2) ahead of every flop,
 so no flop is clocked while the buffer sleeps, and EN low resets every flop
 asynchronously. A two-flop synchroniser releases the counter's reset on the
-second edge of CLK, and RDY is set on the edge that ends the 64th full
-period (WAKE_CYCLES = 64 in rtl/ctrl.sv). PD follows EN directly, so the
-analog wake-up never waits for CLK. If EN rises while CLK is high, the AND
-cell passes that edge to the first synchroniser stage, and RDY may come one
-CLK edge earlier.
+second edge of CLK. A 6-bit ripple counter then counts 63 more edges, and
+RDY, the AND of its bits, rises on the edge that ends the 64th full period
+(WAKE_CYCLES = 64 in rtl/ctrl.sv). PD follows EN directly, so the analog
+wake-up never waits for CLK. If EN rises while CLK is high, the AND cell
+passes that edge to the first synchroniser stage, and RDY may come one CLK
+edge earlier.
+
+The timer is built for low clock power, because the analog blocks leave
+the logic little of the enabled power limit at 100 MHz. The synchroniser is clocked
+through a kit clock gate (sky130_fd_sc_hd__dlclkp_1) that stops once it
+has released the counter. Only the counter's first stage runs on the gated
+clock, and each later stage is clocked by the inverted output of the stage
+before. The first stage holds once every bit is set, which stops the
+counter, so after RDY only the AND cell, the clock gate's latch and the
+first stage see CLK. A later stage toggles only after the first stage has
+fallen, so RDY never glitches.
 
 The logic is synthesised by rtl/synth.ys and typed out by rtl/ctrl_spice.py
-into circuit/ctrl.spice, which refuses a netlist whose flops are not all
-clocked by one and2 cell of EN and CLK. Each inner net of ctrl.spice gets
-the Liberty's default wire load for its fanout. Its checks are listed below.
+into circuit/ctrl.spice. The script refuses a netlist in which a flop's
+clock does not come from the one and2 cell of EN and CLK, directly, through
+a kit clock gate, or through the inverter of a ripple stage that EN low
+holds in reset. Each inner net of ctrl.spice gets the Liberty's default
+wire load for its fanout. The benches simulate the kit's cells of ctrl from
+their own layouts, which rtl/ctrl_cells.py extracts with Magic into
+build/ctrl/cells.spice (capacitance only, with junction areas and the
+wiring inside each cell). Its checks are listed below.
 
 | Check | Command | Content |
 |---|---|---|
 | logic bench | `signoff sim signoff/dhatu.toml logic` | tb/ctrl_tb.sv and tb/ctrl_reset_tb.sv in Icarus on the synthesised netlist with the kit's functional cell models (unit delay) |
 | sleep current | `signoff sim signoff/dhatu.toml ctrl_sleep` | circuit/ctrl.spice alone on a supply of its own, EN low, CLK at 20 MHz; row ctrl_sleep, at most 0.5 uA |
-| flow | `make flow` | flow/run_flow.py runs the stock OpenROAD flow (flow/config.mk, flow/ctrl.sdc) into build/flow, then OpenSTA on the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate |
+| flow | `make flow` | flow/run_flow.py runs the stock OpenROAD flow (flow/config.mk, flow/ctrl.sdc) into build/flow, then OpenSTA on the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate, adding the counter's stage clocks (flow/ripple.sdc) |
 
 The self-checking testbench drives EN pulses of 1 to 64 CLK edges, EN
 falling while counting, a stopped clock (low and high), EN rising again,
 EN rising in either phase of CLK and TM toggling while counting. The reset
 test starts every flop unknown, with EN, TM and CLK unknown, and counts the
 outputs still unknown after EN falls. The flow places and routes the same
-netlist that circuit/ctrl.spice holds, adding its clock tree and hold
-buffers. The flow's LVS target is not used, because it fails on sky130hd as
-installed, so the routed logic has no LVS.
+netlist that circuit/ctrl.spice holds, adding hold buffers and a buffer on
+each port except CLK. Each gated clock drives two or three flops, so the
+buffers that clock tree synthesis inserts are taken out again
+(flow/unbuffer_clock.tcl), and the row flow_clock_tree holds the routed
+logic to no clock-tree cell. The flow's clock tree synthesis crashes
+(signal 11) on a generated clock at a cell pin, so the flow itself times
+only CLK, and the counter's stage clocks are defined for the timing after
+the flow alone. Two paths are false there: the run line to the later
+stages, which see no clock edge until it has released them, and those
+stages to RDY, which they cannot move. The benches simulate
+circuit/ctrl.spice, so the port and hold buffers of the routed logic are
+not in them. The flow's LVS target is not used, because it fails on
+sky130hd as installed, so the routed logic has no LVS.
 
 The logic and flow figures are in the table of results below.
 
