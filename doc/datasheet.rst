@@ -136,8 +136,9 @@ TBV and holds TBI at 0.9 V.
 
 The figures below come from one ``signoff run signoff/dhatu.toml`` of this
 version. The core is the drawn layout with its capacitance extracted by
-Magic, and the bias, output stage, switches and logic are their
-schematics. The core_dc, handover, step_currents and vth_sweep benches
+Magic, the bias, output stage and switches are their schematics, and the
+logic is its synthesised netlist of kit cells extracted from their
+layouts. The core_dc, handover, step_currents and vth_sweep benches
 read device currents inside the core and run its schematic instead. The
 typical column is at tt, and the worst column gives the worst value over
 tt, ss_cold and ff_hot with its corner. The last column names the bench
@@ -185,7 +186,7 @@ that printed the figure.
      - inl
    * - INL after trim, 30 mismatch samples
      - 0.59 mV max
-     - 1.14 mV, 12 of 30 over
+     - 1.31 mV, 9 of 30 over
      -
      - missed
      - inl
@@ -195,16 +196,22 @@ that printed the figure.
      - 29.9 %, ss_cold
      - missed
      - ugf
-   * - enabled power, CLK at 100 MHz
+   * - enabled power, CLK at 100 MHz, wake timer counting
      - 0.9 mW max
-     - 0.894 mW (VIN 1.4 V)
+     - 0.888 mW (VIN 1.4 V)
+     -
+     - met
+     - power
+   * - enabled power, CLK at 100 MHz, after RDY
+     - 0.9 mW max
+     - 0.870 mW (VIN 1.4 V)
      -
      - met
      - power
    * - disabled current, CLK at 20 MHz
      - 2 uA max
      -
-     - 1.12 uA, ff_hot
+     - 1.10 uA, ff_hot
      - met
      - disabled
    * - test-bus error
@@ -257,13 +264,19 @@ that printed the figure.
      - flow
    * - setup slack, slow and fast, 5 % derate
      - 0 ns min
-     - 5.13 ns
+     - 2.95 ns
      -
      - met
      - flow
    * - hold slack, slow and fast, 5 % derate
      - 0 ns min
-     - 0.114 ns
+     - 0.068 ns
+     -
+     - met
+     - flow
+   * - clock-tree cells in the routed logic
+     - 0 max
+     - 0
      -
      - met
      - flow
@@ -347,19 +360,19 @@ that printed the figure.
      - buswell
    * - logic supply current in sleep, CLK at 20 MHz
      - 0.5 uA max
-     - 0.0008 uA
-     - 0.064 uA, ff_hot
+     - 0.0003 uA
+     - 0.041 uA, ff_hot
      - met
      - ctrl_sleep
    * - offset sigma, N pair (stretch)
      - 2 mV max
-     - 2.43 mV
+     - 2.55 mV
      -
      - missed
      - offset
    * - offset sigma, P pair (stretch)
      - 2 mV max
-     - 2.37 mV
+     - 2.41 mV
      -
      - missed
      - offset
@@ -536,10 +549,15 @@ every flop and holds the flops in reset, so a clock that keeps running
 while the buffer sleeps reaches only the gating cell. The logic's own share
 of the disabled current is taken apart by the ctrl_sleep bench, which runs
 the logic alone on a supply of its own. A project row holds it to 0.5 uA.
+While EN is high, only the first stage of the ripple counter and the
+latch of the synchroniser's clock gate run at the CLK rate, and after RDY
+the counter stops, so the logic draws about 17 uA while it counts and
+7 uA after RDY with CLK at 100 MHz (logic alone with its cells extracted,
+a deck outside CI, failure log, entry 37).
 
 The table below gives the wake-up figures of the whole circuit (wake,
 model, function and disabled benches, extracted core) and the logic's own
-current (ctrl_sleep bench, schematic). The wake time is from EN to
+current (ctrl_sleep bench, synthesised netlist with extracted cells). The wake time is from EN to
 0.59 mV at VIN = 0.8 V, starting from the settled sleep state with VOUT at
 VDD.
 
@@ -561,11 +579,11 @@ VDD.
    * - disabled current with CLK at 20 MHz (uA)
      -
      -
-     - 1.12
+     - 1.10
    * - logic's own supply current, CLK at 20 MHz (uA)
-     - 0.0008
+     - 0.0003
      - 0.0004
-     - 0.064
+     - 0.041
    * - time for the floating nodes to rest after EN falls (us)
      -
      -
@@ -580,7 +598,7 @@ fold-source gate line and the fold-away diode line now start from the
 rails, and at ss_cold a probe of the wake-up traced the delay to the
 former (failure log, entry 33).
 With CLK at 100 MHz, RDY rises 0.643 us after EN at tt, on the 65th CLK
-edge, when VOUT is 0.111 mV from its settled value at tt, 0.172 mV at
+edge, when VOUT is 0.111 mV from its settled value at tt, 0.170 mV at
 ss_cold and 0.028 mV at ff_hot (function bench).
 
 10. Behavioural Model
@@ -784,8 +802,8 @@ listed with their figures.
      - Best figure
      - Cause
    * - INL over mismatch
-     - 12 of 30 samples over, worst 1.14 mV (6 of 30, worst 1.04 mV, with
-       regular-threshold fold sources)
+     - 9 of 30 samples over, worst 1.31 mV (6 of 30, worst 1.04 mV, with
+       regular-threshold fold sources and another draw)
      - The loads carry fixed currents now, but their offsets become
        ΔI/Gm, and the core's Gm moves by about 20 % over the range. The
        threshold step bench predicts 0.33 mV of INL sigma against the
@@ -819,7 +837,7 @@ listed with their figures.
      - 1.82 mV (ss_cold)
      - The 0.6 to 1.0 V steps cross the UGF trough at ss_cold.
    * - offset sigma (stretch)
-     - 2.43 mV (N), 2.37 mV (P)
+     - 2.55 mV (N), 2.41 mV (P)
      - The folded loads add to the pairs' own mismatch.
 
 The crossings of the specification's ranges outside the three sign-off

@@ -998,3 +998,20 @@ reset release of stage 0 at least 0.55 ns from its clock edge at ff,
 1.98 V and 125 C. Both false paths of flow/ripple.sdc were found to be
 false, and OpenSTA leaves nothing else untimed but the static decode
 lines.
+
+With this change, .ci/run on a clean clone with an empty HOME took 1997 s
+(33 min 17 s) on 8 cores, of which the spec rows of signoff/dhatu.toml
+took 1842 s, against 1408 and 1299 s for the run before it. The power
+bench now records 1.05 us instead of 0.4 us. Run side by side, the inl
+bench at tt without mismatch took 184 s with this logic and 254 s with the
+former one, both with extracted cells, so the rest of the increase was not
+traced. CI misses its aim of 30 minutes by about 3 minutes. Every row of
+that run but the power, flow and ctrl_sleep rows, the disabled current
+(1.10 against 1.12 uA) and the mismatch rows gave the figure of the run
+before it. The
+mismatch rows moved because every sample's draw follows the netlist text,
+which the logic's extracted cells changed: inl_mismatch has 9 of 30
+samples over with the worst at 1.31 mV, against 12 of 30 at 1.14 mV, and
+the offset sigmas of the pairs, which no change here touches, went from
+2.43 and 2.37 to 2.55 and 2.41 mV. The threshold step bench, which draws
+nothing, gives the same INL sigma (0.333 mV).

@@ -12,6 +12,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ctrl_spice import NetlistError, read_cell_pins, subckt_pins  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL_LAYOUTS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/mag"
@@ -37,7 +40,7 @@ class ExtractError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# Cells and their pins
+# Cells
 # ------------------------------------------------------------------------------
 def used_cells(netlist):
     """Kit cell names instantiated in a SPICE netlist, in order of first use."""
@@ -52,22 +55,6 @@ def used_cells(netlist):
     if not cells:
         raise ExtractError(f"{netlist}: no kit cells")
     return cells
-
-
-def subckt_pins(text):
-    """Ports of each .subckt in SPICE text, continuation lines joined."""
-    pins = {}
-    current = None
-    for line in text.splitlines():
-        if line.lower().startswith(".subckt"):
-            fields = line.split()
-            current = fields[1]
-            pins[current] = [f for f in fields[2:] if "=" not in f]
-        elif line.startswith("+") and current is not None:
-            pins[current] += [f for f in line[1:].split() if "=" not in f]
-        else:
-            current = None
-    return pins
 
 
 # ------------------------------------------------------------------------------
@@ -123,14 +110,13 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        if not CELL_LIBRARY.is_file():
-            raise ExtractError(f"cell library not found: {CELL_LIBRARY}")
+        kit_pins = read_cell_pins(CELL_LIBRARY)
         cells = used_cells(arguments.netlist)
         arguments.output.parent.mkdir(parents=True, exist_ok=True)
         work = Path(tempfile.mkdtemp(prefix="ctrl_cells_", dir=arguments.output.parent)).resolve()
         extract(cells, work)
-        blocks = collect(cells, work, subckt_pins(CELL_LIBRARY.read_text()))
-    except ExtractError as error:
+        blocks = collect(cells, work, kit_pins)
+    except (ExtractError, NetlistError) as error:
         sys.exit(f"ctrl_cells.py: error: {error}")
     shutil.rmtree(work)
 

@@ -36,12 +36,11 @@ class NetlistError(Exception):
 # ------------------------------------------------------------------------------
 # Kit cell pin order
 # ------------------------------------------------------------------------------
-def read_cell_pins(path):
-    if not path.is_file():
-        raise NetlistError(f"cell library not found: {path}")
+def subckt_pins(text):
+    """Ports of each .subckt in SPICE text, continuation lines joined."""
     pins = {}
     current = None
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.lower().startswith(".subckt"):
             fields = line.split()
             current = fields[1]
@@ -51,6 +50,12 @@ def read_cell_pins(path):
         else:
             current = None
     return pins
+
+
+def read_cell_pins(path):
+    if not path.is_file():
+        raise NetlistError(f"cell library not found: {path}")
+    return subckt_pins(path.read_text())
 
 
 # ------------------------------------------------------------------------------

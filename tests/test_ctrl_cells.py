@@ -66,7 +66,7 @@ def test_kit_inverter_extracts_with_junctions(tmp_path):
     work = tmp_path / "work"
     work.mkdir()
     ctrl_cells.extract(["sky130_fd_sc_hd__inv_2"], work)
-    kit_pins = ctrl_cells.subckt_pins(ctrl_cells.CELL_LIBRARY.read_text())
+    kit_pins = ctrl_cells.read_cell_pins(ctrl_cells.CELL_LIBRARY)
     block = ctrl_cells.collect(["sky130_fd_sc_hd__inv_2"], work, kit_pins)[0]
     assert block.count("sky130_fd_pr__") == 4  # two fingers of each device
     assert "ad=" in block and "\nC" in block

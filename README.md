@@ -118,10 +118,11 @@ The logic and flow figures are in the table of results below.
 ## Results
 
 The figures below come from one `signoff run signoff/dhatu.toml` of
-revision 2 of the speed path (design review, sections 7 and 8), in which
-the core is the drawn layout extracted by
-the sign-off tool (Magic, capacitance only) and the bias, output, switches
-and logic are their schematics. The typical column is at tt (1.8 V, 27 C)
+revision 2 of the speed path with the low-power wake timer (design review,
+sections 7 to 9), in which the core is the drawn layout extracted by the
+sign-off tool (Magic, capacitance only), the bias, output and switches
+are their schematics, and the logic is its synthesised netlist of kit
+cells extracted from their layouts. The typical column is at tt (1.8 V, 27 C)
 and the worst column gives the worst value over tt, ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 125 C) with its corner. model_settle compares
 the Verilog-A model with those transistors, and the logic and flow rows
@@ -134,10 +135,10 @@ come from Icarus and the OpenROAD flow.
 | function | at most 0.59 mV | 0.303 mV | 0.303 mV, tt | met |
 | wake | at most 0.59 mV | 0.067 mV (vin 0.2 V) | 0.067 mV, tt | met |
 | inl | at most 0.59 mV | 0.058 mV | 0.526 mV, ff_hot | met |
-| inl_mismatch | at most 0.59 mV | 1.14 mV (sample 15) | | 12 of 30 samples over, pending |
+| inl_mismatch | at most 0.59 mV | 1.31 mV (sample 24) | | 9 of 30 samples over, pending |
 | ugf_spread | at most 25 % | 16.1 % | 29.9 %, ss_cold | missed at ss_cold and ff_hot, pending |
-| power | at most 0.9 mW | 0.894 mW (vin 1.4 V, CLK at 100 MHz) | | met |
-| disabled | at most 2 uA | (held at ff_hot only) | 1.12 uA, ff_hot, CLK at 20 MHz | met |
+| power | at most 0.9 mW | 0.888 mW (vin 1.4 V, CLK at 100 MHz, timer counting) | | met |
+| disabled | at most 2 uA | (held at ff_hot only) | 1.10 uA, ff_hot, CLK at 20 MHz | met |
 | testbus | at most 0.5 mV | 0.275 mV | 0.296 mV, ss_cold | met |
 | stability_sample | at least 45 deg | 51.3 deg (vin 1.4 V) | 49.0 deg, ss_cold (vin 1.4 V) | met |
 | stability_tester | at least 45 deg | 68.8 deg (vin 1.4 V) | 68.6 deg, ss_cold | met |
@@ -146,8 +147,9 @@ come from Icarus and the OpenROAD flow.
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations | 0 | 0 | | met |
-| flow_setup | at least 0 ns | 5.13 ns (slow and fast, 5% derate) | | met |
-| flow_hold | at least 0 ns | 0.114 ns (slow and fast, 5% derate) | | met |
+| flow_setup | at least 0 ns | 2.95 ns (slow and fast, 5% derate) | | met |
+| flow_hold | at least 0 ns | 0.068 ns (slow and fast, 5% derate) | | met |
+| flow_clock_tree | 0 cells | 0 | | met |
 | noise_allocation | at most 195 uV | 317 uV (vin 0.8 V) | 471 uV, ff_hot (vin 1.4 V) | missed, pending |
 | slew | at least 50 V/us | 41.3 V/us | 21.2 V/us, ss_cold | missed at tt and ss_cold, pending |
 | ugf_window_low | at least 24 MHz | | 21.2 MHz, ss_cold | missed, pending |
@@ -161,9 +163,10 @@ come from Icarus and the OpenROAD flow.
 | replica_ratio | 47.5 to 52.5 | 50.0 | 49.5, ff_hot | met |
 | replica_gate | at most 3000 ohm | 370 ohm | 1337 ohm, ss_cold | met |
 | testbus_well | at most 300 mV | 85 mV | 90 mV, ss_cold | met |
-| ctrl_sleep | at most 0.5 uA | 0.0008 uA | 0.064 uA, ff_hot | met |
-| offset_n_sigma (stretch) | at most 2 mV | 2.43 mV | | missed |
-| offset_p_sigma (stretch) | at most 2 mV | 2.37 mV | | missed |
+| power_ready | at most 0.9 mW | 0.870 mW (vin 1.4 V, CLK at 100 MHz, after RDY) | | met |
+| ctrl_sleep | at most 0.5 uA | 0.0003 uA | 0.041 uA, ff_hot | met |
+| offset_n_sigma (stretch) | at most 2 mV | 2.55 mV | | missed |
+| offset_p_sigma (stretch) | at most 2 mV | 2.41 mV | | missed |
 | noise (stretch) | at most 100 uV | 317 uV | | missed |
 | inl_sigma (stretch) | at most 0.15 mV | 0.333 mV (schematic core) | | missed |
 | handover_tails (stretch) | recorded | 1.54 at ss_cold, no hysteresis | | recorded |
