@@ -1005,7 +1005,13 @@ took 1842 s, against 1408 and 1299 s for the run before it. The power
 bench now records 1.05 us instead of 0.4 us. Run side by side, the inl
 bench at tt without mismatch took 184 s with this logic and 254 s with the
 former one, both with extracted cells, so the rest of the increase was not
-traced. CI misses its aim of 30 minutes by about 3 minutes. Every row of
+traced. A second .ci/run of the same circuits, with only documents
+changed, took 2472 s (spec rows 2304 s), so the run time on this machine
+varies by more than the change explains. CI misses its aim of 30 minutes
+in both. Between those two runs startup at ss_cold moved from 9.760 to
+9.778 us and model_settle at ff_hot from 23.594 to 23.579 %, because
+Magic wrote the extracted cells' capacitors in another order. The
+extraction script now sorts them. Every row of
 that run but the power, flow and ctrl_sleep rows, the disabled current
 (1.10 against 1.12 uA) and the mismatch rows gave the figure of the run
 before it. The

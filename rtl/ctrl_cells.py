@@ -99,8 +99,19 @@ def collect(cells, work, kit_pins):
         transistors = [line for line in match.group(0).splitlines() if re.search(r"\s\S*fet\S*\s", line)]
         if any(not re.search(r"\bad=\S+.*\bas=", line) for line in transistors):
             raise ExtractError(f"{cell}: an extracted transistor carries no junction areas")
-        blocks.append(match.group(0))
+        blocks.append(in_fixed_order(match.group(0)))
     return blocks
+
+
+def in_fixed_order(block):
+    """Magic writes the coupling capacitors in an order that changes from run
+    to run, which moves the simulated figures in their fourth digit, so they
+    are sorted by their nodes and numbered again."""
+    lines = block.splitlines()
+    capacitors = sorted(line.split()[1:] for line in lines if re.match(r"C\d+\s", line))
+    rest = [line for line in lines if not re.match(r"C\d+\s", line)]
+    numbered = [f"C{index} {' '.join(fields)}" for index, fields in enumerate(capacitors)]
+    return "\n".join(rest[:-1] + numbered + rest[-1:])
 
 
 def main():

@@ -44,6 +44,14 @@ def test_collect_keeps_the_subcircuit(tmp_path):
     assert blocks == [INVERTER.rstrip("\n")]
 
 
+def test_capacitors_in_a_fixed_order(tmp_path):
+    shuffled = INVERTER.replace("C0 A Y 0.1f\n", "C0 VPWR Y 0.3f\nC1 A Y 0.1f\nC2 VGND A 0.2f\n")
+    (tmp_path / "sky130_fd_sc_hd__inv_2.spice").write_text(shuffled)
+    block = ctrl_cells.collect(["sky130_fd_sc_hd__inv_2"], tmp_path, KIT_PINS)[0]
+    assert block.splitlines()[-4:] == ["C0 A Y 0.1f", "C1 VGND A 0.2f", "C2 VPWR Y 0.3f", ".ends"]
+    assert block.splitlines()[:3] == INVERTER.splitlines()[:3]
+
+
 @pytest.mark.parametrize("change, message", [
     (("A VGND VNB VPB VPWR Y", "VGND A VNB VPB VPWR Y"), "differ from the kit"),
     (("ad=0.169 pd=1.82 as=0.08775 ps=0.92 ", ""), "no junction areas"),
