@@ -235,13 +235,13 @@ that printed the figure.
    * - bias start-up
      - 12 us max
      - 9.70 us
-     - 9.76 us, ss_cold
+     - 9.77 us, ss_cold
      - met
      - startup
    * - model settling against transistors
      - 15 % max
      - 12.7 %
-     - 23.6 %, ff_hot
+     - 23.5 %, ff_hot
      - missed
      - model
    * - logic testbench failures
@@ -694,7 +694,7 @@ table below lists both.
    * - difference (model_settle, %)
      - 12.7
      - 9.9
-     - 23.6
+     - 23.5
    * - falling step, transistors
      - 64.4
      - 83.3
@@ -815,7 +815,7 @@ listed with their figures.
        has a trough there, and the core's Gm varies by -18 and +19 % over
        the corners, twice what a Gm following 1/R gives.
    * - model settling at ff_hot
-     - 23.6 %
+     - 23.5 %
      - One second pole per level cannot match the transistors' phase at
        ff_hot, and the model has no element for the slow tail of the tail
        copy lines.

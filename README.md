@@ -142,8 +142,8 @@ come from Icarus and the OpenROAD flow.
 | testbus | at most 0.5 mV | 0.275 mV | 0.296 mV, ss_cold | met |
 | stability_sample | at least 45 deg | 51.3 deg (vin 1.4 V) | 49.0 deg, ss_cold (vin 1.4 V) | met |
 | stability_tester | at least 45 deg | 68.8 deg (vin 1.4 V) | 68.6 deg, ss_cold | met |
-| startup | at most 12 us | 9.70 us | 9.76 us, ss_cold | met |
-| model_settle | at most 15 % | 12.7 % | 23.6 %, ff_hot | missed at ff_hot, pending |
+| startup | at most 12 us | 9.70 us | 9.77 us, ss_cold | met |
+| model_settle | at most 15 % | 12.7 % | 23.5 %, ff_hot | missed at ff_hot, pending |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations | 0 | 0 | | met |
