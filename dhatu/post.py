@@ -179,10 +179,10 @@ def power():
     time = data["time"]
     vdd = float(np.mean(data["v(vdd)"]))
     current = supply_current(data)
-    for (start, stop), ready, name in ((COUNTING, False, "counting"), (READY, True, "ready")):
+    for (start, stop), level, name in ((COUNTING, False, "counting"), (READY, True, "ready")):
         high = data["v(rdy)"][(time >= start) & (time <= stop)] > vdd / 2
-        if high.size == 0 or (not high.all() if ready else high.any()):
-            raise measure.MeasureError(f"power: RDY is not {'high' if ready else 'low'} "
+        if high.size == 0 or (high != level).any():
+            raise measure.MeasureError(f"power: RDY is not {'high' if level else 'low'} "
                                        f"over the {name} window, {start * 1e9:g} to {stop * 1e9:g} ns")
     counting = mean_over(time, current, *COUNTING)
     ready = mean_over(time, current, *READY)

@@ -5,6 +5,7 @@
 # cell and the clock gate drive directly. A tree of buffers would only add
 # their switching current at 100 MHz, so the buffers CTS inserts are taken
 # out again before the clock is routed.
+
 # remove_buffers with no cell takes out every buffer, so it runs only when
 # CTS has inserted some.
 if {[llength [get_cells -quiet clkbuf_*]] > 0} {

@@ -13,12 +13,9 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ctrl_spice import NetlistError, read_cell_pins, subckt_pins  # noqa: E402
+from ctrl_spice import CELL_LIBRARY, PDK_ROOT, ROOT, NetlistError, read_cell_pins, subckt_pins  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL_LAYOUTS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/mag"
-CELL_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MAGIC_RC = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
 KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
 
