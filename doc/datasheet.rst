@@ -11,7 +11,8 @@ dhatu Rail-to-Rail ADC Driver
 dhatu is a unity-gain buffer that drives the 2 pF sampling capacitor of a
 10-bit SAR ADC on SKY130's 1.8 V devices. A full-scale step of 1.2 V from a
 1 kohm source settles on the sampling capacitor to half an LSB (0.59 mV)
-within 100 ns at every corner (section 4). The input range is rail to rail in the sense of the
+within 100 ns at the three sign-off corners (section 4), but not at -40 C
+with the supply above 1.62 V (section 13). The input range is rail to rail in the sense of the
 ADC's range, 0.2 to 1.4 V, on a supply of 1.62 to 1.98 V from -40 to
 125 C. The buffer sleeps between conversion bursts, wakes within 1 us, and
 in test mode routes VOUT and a 1:50 replica of its output quiescent current
@@ -141,8 +142,10 @@ logic is its synthesised netlist of kit cells extracted from their
 layouts. The core_dc, handover, step_currents and vth_sweep benches
 read device currents inside the core and run its schematic instead. The
 typical column is at tt, and the worst column gives the worst value over
-tt, ss_cold and ff_hot with its corner. The last column names the bench
-that printed the figure.
+tt, ss_cold and ff_hot with its corner. The two rows of settling at
+-40 C run at the devices and supply that they name, with high resistors
+and capacitors for slow devices. The last column names the bench that
+printed the figure.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +162,18 @@ that printed the figure.
      - 0.222 mV
      - 0.424 mV, ss_cold
      - met
+     - settle
+   * - settling at -40 C, slow devices, 1.8 and 1.98 V
+     - 0.59 mV max
+     -
+     - 1.612 mV, slow devices at 1.98 V
+     - missed
+     - settle
+   * - settling at -40 C, typical devices, 1.98 V
+     - 0.59 mV max
+     -
+     - 1.112 mV
+     - missed
      - settle
    * - burst after wake, at tt
      - 0.59 mV max
@@ -814,6 +829,14 @@ listed with their figures.
      - At ss_cold both pairs lack headroom from 0.6 to 0.8 V, so the UGF
        has a trough there, and the core's Gm varies by -18 and +19 % over
        the corners, twice what a Gm following 1/R gives.
+   * - settling at -40 C above 1.62 V
+     - 1.193 mV (slow, 1.8 V), 1.612 mV (slow, 1.98 V), 1.112 mV
+       (typical, 1.98 V)
+     - After a rising step the P pair's common source falls to its parked
+       level on the P tail's drive past zero, and the INP gate draws the
+       displacement current through the source. The drive shrinks with the
+       supply, and a larger one cuts the P tail off earlier, which loses
+       load flatness at ff_hot.
    * - model settling at ff_hot
      - 23.5 %
      - One second pole per level cannot match the transistors' phase at
@@ -839,6 +862,14 @@ listed with their figures.
    * - offset sigma (stretch)
      - 2.55 mV (N), 2.41 mV (P)
      - The folded loads add to the pairs' own mismatch.
+
+Settling fails at -40 C when the supply is above 1.62 V, with slow and
+with typical devices (settle bench, drawn core). Steps that end just past
+the P pair's cut-off settle slowly for the same reason, because the drive
+past zero is small there: steps from 0.6 V at tt leave 0.327, 0.602 and
+0.888 mV from 100 ns on when they end at 1.03, 1.06 and 1.10 V (a scratch copy
+of the settle bench, schematic core, outside CI). No row covers such
+steps.
 
 The crossings of the specification's ranges outside the three sign-off
 corners were run again on this version (``make crossings`` commands,

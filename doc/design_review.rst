@@ -1021,3 +1021,82 @@ samples over with the worst at 1.31 mV, against 12 of 30 at 1.14 mV, and
 the offset sigmas of the pairs, which no change here touches, went from
 2.43 and 2.37 to 2.55 and 2.41 mV. The threshold step bench, which draws
 nothing, gives the same INL sigma (0.333 mV).
+
+10. Review of the P tail drive
+------------------------------
+
+A full-scale rising step misses the settle row at -40 C above 1.62 V
+(1.61 mV at slow devices and 1.98 V), because the P pair's common source
+returns to its parked level on a drive past zero that shrinks with the
+supply (failure log, entry 38). A first mend drove the P tail 10 uA past
+zero with a 3x mirror on a 2 uA keep-alive. It changed the switch law of
+the input pairs, so it was reviewed against the specification before the
+core was redrawn, by reading the netlists and running, on the schematic
+core, the settle, inrange, ugf, core_dc, loop, wake, power, startup and
+disabled benches at tt, ss_cold and ff_hot, and scratch decks of steps
+from 0.6 V to levels near the P cut-off, DC sweeps of the device currents
+and the settle step with FPD and CSP probed. The extracted core was not
+run. The change was not kept, nor were the two that followed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Action
+   * - R1
+     - A step that ends just past the P cut-off leaves CSP to fall about
+       0.5 V on a drive near zero. With the change the worst errors at
+       100 ns were 1.45 mV at 0.84 V (ss_cold), 1.03 mV at 1.03 V (tt)
+       and 0.55 mV at 1.25 V (ff_hot), and inrange_settle at tt rose from
+       0.206 to 0.606 mV. The built circuit has the same band higher up:
+       steps from 0.6 V at tt leave 0.327, 0.602 and 0.888 mV from
+       100 ns on at 1.03, 1.06 and 1.10 V (scratch copy of the settle bench, schematic).
+     - blocker
+     - Change not kept. The band in the built circuit is open, since no
+       bench ends a step in it; the parked level just below conduction
+       that would remove it is not built (failure log, entry 38).
+   * - R2
+     - The P tail reaches zero at fp = 2/3, so the Gm notch at the P
+       cut-off is deeper: 167 against 186 uS at 0.96 V at tt, ugf_spread
+       19.0 against 16.4 % at tt and 30.7 against 25.6 % at ff_hot.
+     - major
+     - Change not kept.
+   * - R3
+     - load_flatness at ff_hot rose from 17.7 to 31.3 %, as PT runs above
+       a quarter of the P tail through the handover. Besides that, xpt1
+       runs 2.0 uA above a quarter of xbp.
+     - major
+     - Change not kept. No P tail law tried keeps ff_hot under 20 % with
+       a drive of 7 uA (failure log, entry 38).
+   * - R4
+     - The PT keep-alive left at 1.4 V fell from 1.61 to 0.88 uA at
+       ss_cold.
+     - minor
+     - Change not kept.
+   * - R5
+     - The rising slew fell by 7 to 10 %, to 50.7 V/us at ff_hot.
+     - minor
+     - Change not kept.
+   * - R6
+     - xcp carried 17.6 to 19.5 uA at 1.4 V, and at ss_cold and 0.85 V CSP
+       sat 17 mV above DP1.
+     - note
+     - Change not kept.
+   * - R7
+     - FPD at 2 uA released within 0.25 mV of its final value by 40 ns on
+       the falling step, as before.
+     - note
+     - None.
+   * - R8
+     - xfpk and xtp carried 14 and 18 % more than their width ratio to
+       xrpt, and the keep-alive sigma was about 0.13 uA.
+     - note
+     - Change not kept.
+   * - R9
+     - Disabled current, wake-up, start-up, power and phase margin did not
+       move. The hand decks benches/switch_step.sp and
+       benches/pairs_dc.sp lack the PT port of input_pairs and do not run.
+     - note
+     - The two hand decks are not mended here.

@@ -1365,3 +1365,78 @@ logic then drew 18.0 uA while counting and 7.1 uA after RDY, against
 17.2 and 6.8 uA for circuit/ctrl.spice. These routed runs were made once,
 outside CI, from scratch decks in the form of the power bench with the
 logic alone.
+
+38. Settling at -40 C with the supply above 1.62 V
+--------------------------------------------------
+
+The settle bench at -40 C above 1.62 V misses the row on the rising step
+(``signoff sim signoff/dhatu.toml settle --corner ss_cold`` and ``--corner
+tt``, drawn core, through the project rows settle_cold_slow_1v8,
+settle_cold_slow_1v98 and settle_cold_typical_1v98): 1.193 mV at slow
+devices and 1.8 V, 1.612 mV at 1.98 V, and 1.112 mV at typical devices and
+1.98 V, against 0.424 mV at ss_cold (1.62 V).
+
+The output follows its input. A scratch copy of the bench at slow devices,
+1.98 V and -40 C (drawn core) holds VIN 1.76 mV under the source at 100 ns,
+while the P pair's common source CSP is still falling from 1.35 V (40 ns)
+to its parked level of 0.86 V (160 ns) at about 4 mV/ns. With a zero-volt
+source in the gate of xmp1 (schematic), that gate draws 1.46 uA at 100 ns,
+so xmp1 couples about 0.47 pF from INP to CSP, and the P pair's gates make
+up two thirds of the 1.4 pF on CSP. Once the pair is cut off, CSP is pulled
+down by the P tail's drive past zero alone, xsp less xtp and xbp. At
+VIN 1.4 V (DC, schematic, slow devices, -40 C) that drive is 8.79, 6.46
+and 4.35 uA at 1.62, 1.8 and 1.98 V, because xbp, at L = 0.5 and carrying
+five times the N switch's keep-alive, rises from 16.6 to 21.4 uA with the
+supply while xsp stays at 32.4 uA. An ideal sink added to CSP in the
+extracted netlist gave 1.407, 0.245 and 0.296 mV for 2, 4 and 6 uA at
+1.98 V, and 0.293 mV for 2 uA at 1.8 V, so about 8.5 uA of drive is needed
+at every supply.
+
+The P tail law was changed in the attempts below. The settling figures
+are at slow devices, -40 C and high resistors and capacitors. "Edited
+netlist" means the new device sizes written into the extracted netlist of
+the present layout, which was not redrawn. The load flatness figures are
+from the core_dc bench or from scratch copies of it, on the schematic core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - P tail law and parts
+     - Settling, 1.98 V and 1.8 V
+     - Other rows
+   * - 3x mirror on a 2 uA keep-alive, 1 uA constant unit, N constant unit
+       22 uA, PT copy at 0.6x (drive 10 uA)
+     - 0.029 and 0.010 mV (schematic)
+     - inrange_settle at tt 0.606 mV (met before at 0.206 mV), ugf_spread
+       at tt 19.0 % and at ff_hot 30.7 %, load_flatness at ff_hot 31.3 %
+       (met before at 17.7 %) (design review, section 10)
+   * - 2.7x mirror on a 3 uA keep-alive, 3.1 uA constant unit, N constant
+       unit 17 uA (drive 7 uA)
+     - 0.282 and 0.096 mV (edited netlist)
+     - inrange_settle at tt 0.380 mV, load_flatness at ff_hot 25.3 %, or
+       23.9 % with the keep-alive as two devices in series
+   * - 2.7x mirror, constant unit raised to 8.5 uA, keep-alives, N side and
+       copies unchanged (drive 7 uA)
+     - 0.232 and 0.200 mV (edited netlist)
+     - load_flatness at ff_hot 21.7 %; with the PT copy at 2.2x, 2.3x,
+       2.56x or 2.7x of the P switch diode 23.4, 21.8, 23.4 and 25.0 %
+   * - 2.4x mirror, N keep-alive halved, so that xbp carries 12.5 uA at the
+       top
+     - 1.609 and 1.029 mV (schematic)
+     - load_flatness at ff_hot 13.8 %
+   * - 2.7x mirror with the N keep-alive halved
+     - 1.410 mV (edited netlist), 0.209 mV (schematic)
+     - FND at 2.5 uA releases xbp too late after the step
+
+None is kept, and the three rows stay in the pending list.
+
+The charge to move is about the pair's gate capacitance times the gate
+swing from the conducting pair (Vsg of 0.86 V at 0.2 V) to the parked one
+(Vgs of xcp, 0.54 V). The switch law is linear, so the drive at the top of
+the range and the point where the P tail crosses zero are tied (drive =
+k x 10 uA - IT for a k-times mirror). A drive of 7 uA or more cuts the P
+tail off earlier in the handover, where the PT copy, which must stop about
+1 uA past zero to keep the summing stage's keep-alive, no longer follows
+it, and the bottom mirror then swings more. A mend needs a smaller swing
+of CSP, with the pair parked just below conduction rather than one Vgs
+under INN, and that is a new parking circuit, not built.

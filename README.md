@@ -124,13 +124,18 @@ sign-off tool (Magic, capacitance only), the bias, output and switches
 are their schematics, and the logic is its synthesised netlist of kit
 cells extracted from their layouts. The typical column is at tt (1.8 V, 27 C)
 and the worst column gives the worst value over tt, ss_cold (1.62 V,
--40 C) and ff_hot (1.98 V, 125 C) with its corner. model_settle compares
+-40 C) and ff_hot (1.98 V, 125 C) with its corner. The three
+settle_cold rows run the settle bench at -40 C above 1.62 V, at the devices,
+supply and temperature named in their worst column. model_settle compares
 the Verilog-A model with those transistors, and the logic and flow rows
 come from Icarus and the OpenROAD flow.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
 | settle | at most 0.59 mV | 0.222 mV | 0.424 mV, ss_cold | met |
+| settle_cold_slow_1v8 | at most 0.59 mV | | 1.193 mV, slow devices, 1.8 V, -40 C | missed, pending |
+| settle_cold_slow_1v98 | at most 0.59 mV | | 1.612 mV, slow devices, 1.98 V, -40 C | missed, pending |
+| settle_cold_typical_1v98 | at most 0.59 mV | | 1.112 mV, typical devices, 1.98 V, -40 C | missed, pending |
 | function_tt | at most 0.59 mV | 0.303 mV | | met |
 | function | at most 0.59 mV | 0.303 mV | 0.303 mV, tt | met |
 | wake | at most 0.59 mV | 0.067 mV (vin 0.2 V) | 0.067 mV, tt | met |
