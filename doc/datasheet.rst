@@ -235,13 +235,13 @@ printed the figure.
      - 0.296 mV, ss_cold
      - met
      - testbus
-   * - phase margin, sampling load
+   * - phase margin, sampling load, VIN 0.2, 0.8 and 1.4 V
      - 45 deg min
      - 51.3 deg (VIN 1.4 V)
      - 49.0 deg, ss_cold (VIN 1.4 V)
      - met
      - loop
-   * - phase margin, tester load
+   * - phase margin, tester load, VIN 0.2, 0.8 and 1.4 V
      - 45 deg min
      - 68.8 deg (VIN 1.4 V)
      - 68.6 deg, ss_cold
@@ -409,6 +409,12 @@ printed the figure.
      - 1.54, ss_cold, no hysteresis
      - recorded
      - handover
+
+The loop bench opens the loop at FB and drives FB from an ideal source,
+which leaves out the load of the inverting input on VOUT. Read with that
+load in place, by double injection at FB in a run outside the project's
+benches, the margin with the sampling load falls below 45 degrees between
+those input levels at ss_cold and ff_hot, while the buffer stays stable.
 
 Noise figures are estimates from .noise on the buffer at VOUT, because
 ngspice has no periodic noise analysis. At ff_hot the noise bench's
@@ -613,8 +619,11 @@ fold-source gate line and the fold-away diode line now start from the
 rails, and at ss_cold a probe of the wake-up traced the delay to the
 former (failure log, entry 33).
 With CLK at 100 MHz, RDY rises 0.643 us after EN at tt, on the 65th CLK
-edge, when VOUT is 0.111 mV from its settled value at tt, 0.170 mV at
-ss_cold and 0.028 mV at ff_hot (function bench).
+edge. Waking at VIN 0.2 V, VOUT is then 0.110 mV from its settled value at
+tt, 0.170 mV at ss_cold and 0.028 mV at ff_hot (function bench). At
+ss_cold with VIN at 0.8 V or 1.4 V, RDY comes before VOUT has settled (the
+wake bench gives 680 and 713 ns to 0.59 mV there), so RDY marks a settled
+output only for CLK up to 63.5 MHz, where the count lasts at least 1 us.
 
 10. Behavioural Model
 ---------------------
@@ -878,7 +887,9 @@ an INL of 0.750 mV with the 27 C code (1.24 mV before revision 2) at fast
 process, 1.62 V and 125 C with low resistors and capacitors, and phase
 margins of 44.9 and 39.8 degrees with the sampling load at slow process,
 1.62 V and -40 C, with nominal and with low resistors and capacitors, at
-VIN 1.4 V. None was analysed further (design review, section 8).
+VIN 1.4 V. The UGF spread misses at every crossing, and most at fast
+process, 1.62 V and 125 C, with 59.0 %, twice the 29.9 % of the table
+above. None was analysed further (design review, section 8).
 The INL stretch row over temperature with
 each mismatch sample's 27 C code runs outside CI (``make inl-temperature``,
 doc/records) and was last run on the build before revision 2: with the code found at 27 C, 16 of 30 samples exceed

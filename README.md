@@ -145,8 +145,8 @@ come from Icarus and the OpenROAD flow.
 | power | at most 0.9 mW | 0.888 mW (vin 1.4 V, CLK at 100 MHz, timer counting) | | met |
 | disabled | at most 2 uA | (held at ff_hot only) | 1.10 uA, ff_hot, CLK at 20 MHz | met |
 | testbus | at most 0.5 mV | 0.275 mV | 0.296 mV, ss_cold | met |
-| stability_sample | at least 45 deg | 51.3 deg (vin 1.4 V) | 49.0 deg, ss_cold (vin 1.4 V) | met |
-| stability_tester | at least 45 deg | 68.8 deg (vin 1.4 V) | 68.6 deg, ss_cold | met |
+| stability_sample (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 51.3 deg (vin 1.4 V) | 49.0 deg, ss_cold (vin 1.4 V) | met |
+| stability_tester (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 68.8 deg (vin 1.4 V) | 68.6 deg, ss_cold | met |
 | startup | at most 12 us | 9.70 us | 9.77 us, ss_cold | met |
 | model_settle | at most 15 % | 12.7 % | 23.5 %, ff_hot | missed at ff_hot, pending |
 | logic_bench | 0 failures | 0 | | met |
