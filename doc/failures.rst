@@ -1426,7 +1426,7 @@ from the core_dc bench or from scratch copies of it, on the schematic core.
      - load_flatness at ff_hot 13.8 %
    * - 2.7x mirror with the N keep-alive halved
      - 1.410 mV (edited netlist), 0.209 mV (schematic)
-     - FND at 2.5 uA releases xbp too late after the step
+     - not run; the gap between the two netlists was not traced
 
 None is kept, and the three rows stay in the pending list.
 
