@@ -39,8 +39,8 @@ def live(settled, vin, what):
     return True
 
 
-def settle():
-    data = table("settle.txt")
+def settle_steps(data):
+    """Error from 100 ns on, settling time and edge rate of the rising and falling step."""
     time, cs, source = data["time"], data["v(cs)"], data["v(src)"]
     steps = [0.5e-6, 2.5e-6]
     ends = [2.5e-6, time[-1]]
@@ -54,6 +54,11 @@ def settle():
         before = measure.value_at(time, data["v(vout)"], step - 1e-9)
         after = measure.value_at(time, data["v(vout)"], end - 1e-9)
         rates.append(measure.edge_rate(time, data["v(vout)"], step, end - 1e-9, before, after))
+    return errors, times, rates, alive
+
+
+def settle():
+    errors, times, rates, alive = settle_steps(table("settle.txt"))
     print(f"error_mv = {max(errors) * 1e3 if alive else DEAD:.5f}")
     print(f"time_ns = {max(times) * 1e9 if alive else DEAD:.3f}")
     # a buffer that is not working gets no rate, so the slew row fails
@@ -61,6 +66,20 @@ def settle():
     print(f"slew_rise_vus = {rates[0] * 1e-6:.3f}")
     print(f"slew_fall_vus = {rates[1] * 1e-6:.3f}")
     print(f"slew_min_vus = {min(rates) * 1e-6:.3f}")
+
+
+SETTLE_CODES = (0, 63)
+
+
+def settle_codes():
+    worst = 0.0
+    for code in SETTLE_CODES:
+        errors, _, _, alive = settle_steps(table(f"settle_{code}.txt"))
+        error = max(errors) if alive else DEAD * 1e-3
+        print(f"# code {code}: {error * 1e3:.5f} mV (rising {errors[0] * 1e3:.5f}, "
+              f"falling {errors[1] * 1e3:.5f})", file=sys.stderr)
+        worst = max(worst, error)
+    print(f"error_mv = {worst * 1e3:.5f}")
 
 
 # EN rises in a low phase of CLK, so RDY comes on the edge that ends the 64th period
@@ -460,7 +479,7 @@ def noise():
 
 
 BENCHES = {name: globals()[name] for name in
-           ("settle", "function", "wake", "power", "disabled", "testbus", "ugf", "loop", "noise",
+           ("settle", "settle_codes", "function", "wake", "power", "disabled", "testbus", "ugf", "loop", "noise",
             "core_dc", "handover", "inrange", "step_currents")}
 
 

@@ -57,6 +57,25 @@ def test_settle_garbled_table_fails(tmp_path, monkeypatch):
         post.settle()
 
 
+def test_settle_codes_takes_the_worse_code(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "settle_0.txt", settle_record())
+    slow = settle_record()
+    fall = slow["time"] >= 2.5e-6
+    slow["v(cs)"][fall] = 0.2 + 1.2 * np.exp(-(slow["time"][fall] - 2.5e-6) / (3 * TAU))
+    write_table(tmp_path / "settle_63.txt", slow)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.settle_codes()
+    got = figures(capsys.readouterr().out)
+    assert got["error_mv"] == pytest.approx(1200 * np.exp(-100e-9 / (3 * TAU)), rel=2e-3)
+
+
+def test_settle_codes_missing_code_fails(tmp_path, monkeypatch):
+    write_table(tmp_path / "settle_0.txt", settle_record())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(WaveformError):
+        post.settle_codes()
+
+
 def test_testbus_worst_in_either_direction(tmp_path, monkeypatch, capsys):
     vout = np.linspace(0.2, 1.4, 49)
     tbv = vout.copy()
