@@ -107,7 +107,7 @@ xrg2  SG2  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=7.2
 * ==============================================================================
 * Offset binary: bit k steers 2^k units to TA when set and to TB when clear,
 * so the sum into the two resistors stays at 63 units for every code.
-*   V(TA) - V(TB) = (2 code - 63) x 0.25 uA x 4 kohm      (2 mV a code)
+*   V(TA) - V(TB) = (2 code - 63) x 0.24 uA x 4 kohm      (1.9 mV a code)
 * The unit is V/R from the bias and the resistors are the same poly, so the
 * step does not move with temperature.
 
@@ -129,22 +129,22 @@ xi5n  TRIM5B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 a
 * Every unit carries its current at every code. A unit that is switched off
 * leaves its channel at TA or TB, which couples their 1.2 V swing into TREF
 * and so into the branch current.
-xu0   S0   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1 unit, 0.25 uA
+xu0   S0   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.475 l=4 nf=1 ad=0.138 as=0.138 pd=1.53 ps=1.53  $ 1 unit, 0.24 uA
 xa0s  TA   TRIM0B S0   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb0s  TB   TRIM0  S0   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu1   S1   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 units
+xu1   S1   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.95 l=4 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48  $ 2 units
 xa1s  TA   TRIM1B S1   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb1s  TB   TRIM1  S1   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu2   S2   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 units
+xu2   S2   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=4 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ 4 units
 xa2s  TA   TRIM2B S2   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2s  TB   TRIM2  S2   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3   S3   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units
+xu3   S3   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=4 nf=1 ad=1.1 as=1.1 pd=8.18 ps=8.18  $ 8 units
 xa3s  TA   TRIM3B S3   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb3s  TB   TRIM3  S3   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu4   S4   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ 16 units
+xu4   S4   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 nf=2 ad=1.1 as=2.2 pd=8.18 ps=16.4  $ 16 units
 xa4s  TA   TRIM4B S4   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb4s  TB   TRIM4  S4   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu5   S5   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=16.6 ps=24.9  $ 32 units
+xu5   S5   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.2 l=4 nf=4 ad=2.2 as=3.31 pd=16.4 ps=24.5  $ 32 units
 xa5s  TA   TRIM5B S5   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb5s  TB   TRIM5  S5   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
