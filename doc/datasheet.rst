@@ -12,7 +12,7 @@ dhatu is a unity-gain buffer that drives the 2 pF sampling capacitor of a
 10-bit SAR ADC on SKY130's 1.8 V devices. A full-scale step of 1.2 V from a
 1 kohm source settles on the sampling capacitor to half an LSB (0.59 mV)
 within 100 ns at the three sign-off corners (section 4), but not at -40 C
-with the supply above 1.62 V (section 13). The input range is rail to rail in the sense of the
+with the supply above 1.62 V, nor at the lowest trim codes (section 13). The input range is rail to rail in the sense of the
 ADC's range, 0.2 to 1.4 V, on a supply of 1.62 to 1.98 V from -40 to
 125 C. The buffer sleeps between conversion bursts, wakes within 1 us, and
 in test mode routes VOUT and a 1:50 replica of its output quiescent current
@@ -142,9 +142,10 @@ logic is its synthesised netlist of kit cells extracted from their
 layouts. The core_dc, handover, step_currents and vth_sweep benches
 read device currents inside the core and run its schematic instead. The
 typical column is at tt, and the worst column gives the worst value over
-tt, ss_cold and ff_hot with its corner. The two rows of settling at
--40 C run at the devices and supply that they name, with high resistors
-and capacitors for slow devices. The last column names the bench that
+tt, ss_cold and ff_hot with its corner. The rows of settling at -40 C
+and at 125 C run at the devices and supply that they name, with high
+resistors and capacitors for slow devices and low ones for fast devices,
+and the row of trim codes runs the same steps at codes 0 and 63. The last column names the bench that
 printed the figure.
 
 .. list-table::
@@ -159,55 +160,67 @@ printed the figure.
      - Bench
    * - settling of a 1.2 V step at 100 ns
      - 0.59 mV max
-     - 0.222 mV
-     - 0.424 mV, ss_cold
+     - 0.217 mV
+     - 0.411 mV, ss_cold
      - met
      - settle
    * - settling at -40 C, slow devices, 1.8 and 1.98 V
      - 0.59 mV max
      -
-     - 1.612 mV, slow devices at 1.98 V
+     - 1.652 mV, slow devices at 1.98 V
      - missed
      - settle
    * - settling at -40 C, typical devices, 1.98 V
      - 0.59 mV max
      -
-     - 1.112 mV
+     - 1.147 mV
      - missed
      - settle
+   * - settling at 125 C and 1.62 V, typical, slow and fast devices
+     - 0.59 mV max
+     -
+     - 0.338 mV, fast devices
+     - met
+     - settle
+   * - settling at trim codes 0 and 63
+     - 0.59 mV max
+     - 0.691 mV (code 0)
+     - 0.736 mV, ff_hot (code 0)
+     - missed
+     - settle_codes
    * - burst after wake, at tt
      - 0.59 mV max
-     - 0.303 mV
+     - 0.336 mV
      -
      - met
      - function
    * - burst after wake, every corner
      - 0.59 mV max
-     - 0.303 mV
-     - 0.303 mV, tt
+     - 0.336 mV
+     - 0.336 mV, tt
      - met
      - function
    * - wake-up error at 1 us
      - 0.59 mV max
-     - 0.067 mV
-     - 0.067 mV, tt
+     - 0.0034 mV
+     - 0.0072 mV, ff_hot
      - met
      - wake
    * - INL after trim
      - 0.59 mV max
-     - 0.058 mV
-     - 0.526 mV, ff_hot
+     - 0.071 mV
+     - 0.527 mV, ff_hot
      - met
      - inl
    * - INL after trim, 30 mismatch samples
      - 0.59 mV max
-     - 1.31 mV, 9 of 30 over
+     - 1.28 mV, 8 of 30 over
      -
      - missed
      - inl
    * - UGF spread over the input range
      - 25 % max
-     - 16.1 %
+     - 16.3 %
      - 29.9 %, ss_cold
      - missed
      - ugf
@@ -237,26 +250,26 @@ printed the figure.
      - testbus
    * - phase margin, sampling load, VIN 0.2, 0.8 and 1.4 V
      - 45 deg min
-     - 51.3 deg (VIN 1.4 V)
-     - 49.0 deg, ss_cold (VIN 1.4 V)
+     - 51.5 deg (VIN 1.4 V)
+     - 49.2 deg, ss_cold (VIN 1.4 V)
      - met
      - loop
    * - phase margin, tester load, VIN 0.2, 0.8 and 1.4 V
      - 45 deg min
-     - 68.8 deg (VIN 1.4 V)
-     - 68.6 deg, ss_cold
+     - 69.0 deg (VIN 1.4 V)
+     - 68.7 deg, ff_hot (VIN 1.4 V)
      - met
      - loop
    * - bias start-up
      - 12 us max
-     - 9.70 us
-     - 9.77 us, ss_cold
+     - 9.69 us
+     - 9.76 us, ss_cold
      - met
      - startup
    * - model settling against transistors
      - 15 % max
-     - 12.7 %
-     - 23.5 %, ff_hot
+     - 10.0 %
+     - 15.3 %, ff_hot
      - missed
      - model
    * - logic testbench failures
@@ -298,12 +311,12 @@ printed the figure.
    * - output noise, 1 kHz to 100 MHz, at 0.2, 0.8 and 1.4 V
      - 195 uV max
      - 317 uV (VIN 0.8 V)
-     - 471 uV, ff_hot (VIN 1.4 V)
+     - 469 uV, ff_hot (VIN 1.4 V)
      - missed
      - noise
    * - slew rate, slower edge
      - 50 V/us min
-     - 41.3 V/us
+     - 41.1 V/us
      - 21.2 V/us, ss_cold
      - missed
      - settle
@@ -321,8 +334,8 @@ printed the figure.
      - ugf
    * - crossover over Gm, P pair against N pair
      - 10 % max
-     - 16.8 %
-     - 20.4 %, ss_cold
+     - 17.0 %
+     - 20.5 %, ss_cold
      - missed
      - ugf
    * - swing of the load currents over the range
@@ -339,8 +352,8 @@ printed the figure.
      - core_dc
    * - 100 and 400 mV steps across 0.8 V at 100 ns
      - 0.59 mV max
-     - 0.168 mV
-     - 1.82 mV, ss_cold
+     - 0.175 mV
+     - 1.85 mV, ss_cold
      - missed
      - inrange
    * - least summing-branch current on a step
@@ -352,7 +365,7 @@ printed the figure.
    * - least output-device current on a step
      - 1 uA min
      - 30.0 uA
-     - 8.45 uA, ss_cold
+     - 8.46 uA, ss_cold
      - met
      - step_currents
    * - output current over TBI current
@@ -381,13 +394,13 @@ printed the figure.
      - ctrl_sleep
    * - offset sigma, N pair (stretch)
      - 2 mV max
-     - 2.55 mV
+     - 1.94 mV
      -
-     - missed
+     - met
      - offset
    * - offset sigma, P pair (stretch)
      - 2 mV max
-     - 2.41 mV
+     - 2.90 mV
      -
      - missed
      - offset
@@ -399,7 +412,7 @@ printed the figure.
      - noise
    * - INL sigma from one-device threshold steps (stretch)
      - 0.15 mV max
-     - 0.333 mV (schematic core)
+     - 0.328 mV (schematic core)
      -
      - missed
      - vth_sweep
@@ -462,12 +475,12 @@ budget below.
 
 The unity-gain frequency must therefore be at least 24 MHz at 0.8 V at
 ss_cold, with 30 MHz at typical as the design target and 37 MHz at
-ff_hot as the ceiling. The loop bench gives 30.1 MHz at tt, 21.2 MHz at
+ff_hot as the ceiling. The loop bench gives 30.2 MHz at tt, 21.2 MHz at
 ss_cold and 41.9 MHz at ff_hot at 0.8 V with the sampling load (extracted
 core), so the window is missed at both ends (section 13). At ss_cold the
-slew rate is 21.2 V/us on the falling step and 36.5 V/us on the rising
+slew rate is 21.2 V/us on the falling step and 36.4 V/us on the rising
 one (settle bench), under the 50 V/us of the budget, so slewing takes
-about 50 ns. The settle row is still met at ss_cold, with 0.424 mV on
+about 50 ns. The settle row is still met at ss_cold, with 0.411 mV on
 the rising step, which overshoots by 50 mV. The figure below
 gives the UGF over the input range at tt (ugf bench).
 
@@ -479,7 +492,12 @@ VOUT/A, so a gain that moves over the range bends the transfer curve. The
 end-point INL limit of 0.59 mV over 1.2 V is a gain variation of 4.9e-4,
 which needs an open-loop gain above 75 dB over the whole output range at
 every corner, including VOUT = 1.4 V at 1.62 V, where the output PMOS has
-only 0.22 V across it. The static gain error (1/A, 66 dB for half an LSB)
+only 0.22 V across it. At 125 C it leaves saturation there, and the loop
+gain at 1 kHz with the sampling load falls to 62.0 dB at VIN 1.4 V against
+85.5 dB at 0.8 V, and the UGF to 16.1 MHz against 30.2 MHz (loop bench
+at tt, 1.62 V and 125 C, drawn core with trim units 5 % wider than now,
+run outside CI). The summing stage cannot give GP the room that a wider
+output PMOS would need at ff_hot (failure log, entry 39). The static gain error (1/A, 66 dB for half an LSB)
 is calibrated by the ADC together with the offset. The low-frequency loop
 gain at 0.8 V, read by the model bench from the loop bench, is 98.3 dB at
 tt, 96.6 dB at ss_cold and 84.0 dB at ff_hot, and the inl rows of section
@@ -527,7 +545,9 @@ the ADC's calibration cannot remove because it changes with the input.
 A replica finger of the P pair on the P pair's common source carries a
 trim voltage at its gates, so its share follows the P pair's gm in every
 region. The trim voltage is made by a 6-bit offset-binary current DAC in a
-poly resistor, 2 mV a code at the replica, about 0.5 mV at the input. The
+poly resistor, 1.9 mV a code at the replica, about 0.5 mV at the input. Each
+bit has one unit source, steered by two switches to the TA or the TB
+resistor, so every unit carries its current at every code. The
 unit current is V/R from a temperature-flat reference and the resistor is
 the same poly, so the step does not move with temperature.
 
@@ -590,13 +610,13 @@ VDD.
      - ss_cold
      - ff_hot
    * - wake time to 0.59 mV (ns)
-     - 592
-     - 680
-     - 543
+     - 299
+     - 443
+     - 286
    * - error at 1 us, worst of 0.2, 0.8 and 1.4 V (mV)
-     - 0.067
-     - 0.060
-     - 0.061
+     - 0.0034
+     - 0.0015
+     - 0.0072
    * - disabled current with CLK at 20 MHz (uA)
      -
      -
@@ -619,11 +639,10 @@ fold-source gate line and the fold-away diode line now start from the
 rails, and at ss_cold a probe of the wake-up traced the delay to the
 former (failure log, entry 33).
 With CLK at 100 MHz, RDY rises 0.643 us after EN at tt, on the 65th CLK
-edge. Waking at VIN 0.2 V, VOUT is then 0.110 mV from its settled value at
-tt, 0.170 mV at ss_cold and 0.028 mV at ff_hot (function bench). At
-ss_cold with VIN at 0.8 V or 1.4 V, RDY comes before VOUT has settled (the
-wake bench gives 680 and 713 ns to 0.59 mV there), so RDY marks a settled
-output only for CLK up to 63.5 MHz, where the count lasts at least 1 us.
+edge. Waking at VIN 0.2 V, VOUT is then 0.015 mV from its settled value at
+tt, 0.010 mV at ss_cold and 0.004 mV at ff_hot (function bench). The wake
+bench gives at most 443 ns to 0.59 mV at any corner and input level, so
+RDY marks a settled output at 100 MHz as well.
 
 10. Behavioural Model
 ---------------------
@@ -668,33 +687,33 @@ parameters are listed below (model bench, ``signoff run``).
      - 21.2
      - 41.9
    * - phase margin at 0.8 V (deg)
-     - 54.8
+     - 55.0
      - 57.1
-     - 51.0
+     - 51.1
    * - second pole (MHz)
-     - 41.7
-     - 180
-     - 72.6
+     - 41.9
+     - 181
+     - 70.4
    * - output resistance (ohm)
      - 1283
      - 1736
-     - 1041
+     - 1042
    * - slew rate, rising and falling (V/us)
-     - 41.3, 43.3
-     - 36.5, 21.3
-     - 62.4, 73.3
+     - 41.1, 43.7
+     - 36.4, 21.2
+     - 62.0, 74.0
    * - wake time constant (ns)
-     - 1.42
-     - 2.38
-     - 12.2
+     - 1.49
+     - 2.50
+     - 12.3
    * - trim step (mV a code)
-     - 0.393
-     - 0.346
-     - 0.456
+     - 0.391
+     - 0.348
+     - 0.453
    * - crossover step at code 32 (mV)
-     - 0.20
-     - 0.24
-     - 0.97
+     - 0.11
+     - 0.12
+     - 0.93
 
 The agreement row compares the settling times to 0.59 mV on the slower of
 the two steps, as the settle bench does. Each step is also printed, and the
@@ -707,35 +726,35 @@ table below lists both.
      - tt
      - ss_cold
      - ff_hot
-   * - settling, transistors
-     - 78.5
-     - 86.0
-     - 80.3
-   * - settling, model
-     - 68.5
-     - 94.5
-     - 61.4
-   * - difference (model_settle, %)
-     - 12.7
-     - 9.9
-     - 23.5
+   * - rising step, transistors
+     - 79.8
+     - 85.3
+     - 66.5
+   * - rising step, model
+     - 71.8
+     - 87.3
+     - 61.7
    * - falling step, transistors
-     - 64.4
-     - 83.3
-     - 69.7
+     - 64.7
+     - 82.5
+     - 72.8
    * - falling step, model
-     - 55.8
-     - 94.5
-     - 33.7
+     - 55.6
+     - 94.6
+     - 38.5
+   * - difference on the slower step (model_settle, %)
+     - 10.0
+     - 10.9
+     - 15.3
 
-The model settles the falling step 13 % sooner than the transistors at tt
-and 52 % sooner at ff_hot, where the transistors carry a slow tail from
-the tail copy lines (0.37 mV at 80 ns and 0.19 mV at 100 ns on the
-settle bench), for which the
-model has no element. At ff_hot the model also settles the rising step
-24 % sooner, so model_settle is missed there (section 13). The loop fit
-leaves up to 22 % in crossover frequency and 13 degrees of margin at
-ff_hot, and the five fits tried there are in the failure log.
+The model settles the falling step 14 % sooner than the transistors at tt
+and 47 % sooner at ff_hot, where the transistors carry a slow tail from
+the tail copy lines (0.45 mV at 80 ns and 0.24 mV at 100 ns on the
+settle bench), for which the model has no element. At ff_hot the falling
+step is the slower one for the transistors, so model_settle is missed
+there (section 13). The loop fit leaves up to 21 % in crossover frequency
+and 13 degrees of margin at ff_hot, and the five fits tried there are in
+the failure log.
 
 11. Linearity and Spectrum
 --------------------------
@@ -799,7 +818,7 @@ are not in it).
 Net    Wire (fF)     Largest part
 =====  ============  ==========================================
 DN1    47.7          10.4 fF to VDD (the fold devices' n-well)
-DN2    47.3          9.6 fF to VDD
+DN2    47.4          9.7 fF to VDD
 DP1    27.5          5.4 fF to DP2
 DP2    27.6          5.4 fF to DP1
 BI     27.9          5.9 fF to PCS
@@ -826,7 +845,7 @@ listed with their figures.
      - Best figure
      - Cause
    * - INL over mismatch
-     - 9 of 30 samples over, worst 1.31 mV (6 of 30, worst 1.04 mV, with
+     - 8 of 30 samples over, worst 1.28 mV (6 of 30, worst 1.04 mV, with
        regular-threshold fold sources and another draw)
      - The loads carry fixed currents now, but their offsets become
        ΔI/Gm, and the core's Gm moves by about 20 % over the range. The
@@ -834,25 +853,31 @@ listed with their figures.
        0.15 mV needed, from the bottom mirror, the fold sources and the
        NMOS fold-away devices.
    * - UGF spread, UGF window, routing skew
-     - 29.9 % (ss_cold); 21.2 and 41.9 MHz; 20.4 % (ss_cold)
+     - 29.9 % (ss_cold); 21.2 and 41.9 MHz; 20.5 % (ss_cold)
      - At ss_cold both pairs lack headroom from 0.6 to 0.8 V, so the UGF
        has a trough there, and the core's Gm varies by -18 and +19 % over
        the corners, twice what a Gm following 1/R gives.
    * - settling at -40 C above 1.62 V
-     - 1.193 mV (slow, 1.8 V), 1.612 mV (slow, 1.98 V), 1.112 mV
+     - 1.256 mV (slow, 1.8 V), 1.652 mV (slow, 1.98 V), 1.147 mV
        (typical, 1.98 V)
      - After a rising step the P pair's common source falls to its parked
        level on the P tail's drive past zero, and the INP gate draws the
        displacement current through the source. The drive shrinks with the
        supply, and a larger one cuts the P tail off earlier, which loses
        load flatness at ff_hot.
+   * - settling at the lowest trim codes
+     - 0.736 mV (ff_hot, code 0), 0.691 mV (tt)
+     - At codes near 0 the whole DAC current feeds one side. The falling
+       step kicks TREF through the units' gate-drain overlap and the
+       wiring to TB and the unit drains, and the kick scales the whole
+       trim voltage, which acts in the P region.
    * - model settling at ff_hot
-     - 23.5 %
+     - 15.3 %
      - One second pole per level cannot match the transistors' phase at
        ff_hot, and the model has no element for the slow tail of the tail
        copy lines.
    * - output noise
-     - 317 uV (tt), 471 uV (ff_hot, 1.4 V)
+     - 317 uV (tt), 469 uV (ff_hot, 1.4 V)
      - F of about 23 over kT/Cc, spread over many devices. The largest
        term, the NMOS translinear stack, needs a bypass that costs phase
        margin.
@@ -866,10 +891,10 @@ listed with their figures.
      - The tail copies' drive past zero at the range ends cancels part of
        the keep-alive.
    * - steps across the handover
-     - 1.82 mV (ss_cold)
+     - 1.85 mV (ss_cold)
      - The 0.6 to 1.0 V steps cross the UGF trough at ss_cold.
    * - offset sigma (stretch)
-     - 2.55 mV (N), 2.41 mV (P)
+     - 2.90 mV (P; N met at 1.94 mV)
      - The folded loads add to the pairs' own mismatch.
 
 Settling fails at -40 C when the supply is above 1.62 V, with slow and
@@ -880,16 +905,23 @@ past zero is small there: steps from 0.6 V at tt leave 0.327, 0.602 and
 of the settle bench, schematic core, outside CI). No row covers such
 steps.
 
+Settling also depends on the trim code. The settle_trim_codes row runs the
+settle bench's steps at codes 0 and 63 and misses at code 0, on the falling
+step. At 1.62 V and 125 C the error on the falling step falls by about
+0.02 mV a code from code 0 to code 32 (scratch copies of the settle bench,
+drawn core, typical devices, trim units 5 % wider than now), so a part
+trimmed to a code of about 18 or below misses the 100 ns limit there.
+
 The crossings of the specification's ranges outside the three sign-off
 corners were run again on this version (``make crossings`` commands,
-extracted core). Four figures miss their rows: settling of 0.870 mV and
-an INL of 0.750 mV with the 27 C code (1.24 mV before revision 2) at fast
-process, 1.62 V and 125 C with low resistors and capacitors, and phase
-margins of 44.9 and 39.8 degrees with the sampling load at slow process,
-1.62 V and -40 C, with nominal and with low resistors and capacitors, at
-VIN 1.4 V. The UGF spread misses at every crossing, and most at fast
-process, 1.62 V and 125 C, with 59.0 %, twice the 29.9 % of the table
-above. None was analysed further (design review, section 8).
+extracted core, trim units 5 % wider than now). Two figures miss their
+rows: an INL of 0.748 mV with the 27 C code (1.24 mV before revision 2)
+at fast process, 1.62 V and 125 C with low resistors and capacitors, and
+a phase margin of 40.1 degrees with the sampling load at slow process,
+1.62 V and -40 C with low resistors and capacitors, at VIN 1.4 V. The UGF
+spread misses at every crossing, and most at fast process, 1.62 V and
+125 C, with 59.1 %, twice the 29.9 % of the table above. None was
+analysed further (design review, section 8).
 The INL stretch row over temperature with
 each mismatch sample's 27 C code runs outside CI (``make inl-temperature``,
 doc/records) and was last run on the build before revision 2: with the code found at 27 C, 16 of 30 samples exceed

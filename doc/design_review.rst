@@ -147,6 +147,12 @@ The findings are listed in the order they were raised.
      - Every track phase of the function bench lasts 100 ns and starts
        with the capacitor at the opposite end of the range.
      - function and function_tt rows
+   * - 11
+     - Off trim units coupled the TA and TB swing into TREF (0.92 mV,
+       1.62 V, 125 C). Steered, codes 0 to 18 miss the falling step there.
+     - major
+     - Units steered; TREF shield not built.
+     - settle_hot rows, settle_trim_codes
 
 2. Run time
 -----------
@@ -861,8 +867,9 @@ datasheet (section 4) and signoff/pending.
 
 The crossings of section 4 were run again on this version, outside CI,
 with the commands of ``make crossings`` (the four corners split over
-three streams run side by side, drawn core extracted). Each figure is the worst over the bench's
-input levels.
+three streams run side by side, drawn core extracted, with trim units 5 %
+wider than the present 0.475 um, which moves the DAC current alone). Each
+figure is the worst over the bench's input levels.
 
 .. list-table::
    :header-rows: 1
@@ -873,52 +880,49 @@ input levels.
      - slow_rc_low
      - fast_rc_high
    * - startup (at most 12 us)
-     - 9.79
-     - 9.68
-     - 11.46
-     - 9.51
+     - 9.78
+     - 9.69
+     - 11.48
+     - 9.52
    * - settle (at most 0.59 mV)
-     - 0.348
-     - 0.870
-     - 0.554
-     - 0.539
+     - 0.146
+     - 0.335
+     - 0.228
+     - 0.462
    * - ugf_spread (at most 25 %)
-     - 31.5
-     - 59.0
-     - 36.2
-     - 26.1
+     - 31.4
+     - 59.1
+     - 36.1
+     - 26.4
    * - stability_sample (at least 45 deg)
-     - 44.9
-     - 47.3
-     - 39.8
-     - 61.2
+     - 45.1
+     - 47.4
+     - 40.1
+     - 61.3
    * - stability_tester (at least 45 deg)
-     - 66.1
-     - 68.3
-     - 63.2
-     - 73.5
+     - 66.4
+     - 68.4
+     - 63.5
+     - 73.6
    * - testbus (at most 0.5 mV)
      - 0.269
      - 0.249
      - 0.240
      - 0.287
    * - disabled (at most 2 uA)
-     - 0.0016
-     - 0.999
-     - 0.0016
-     - 1.12
+     - 0.0014
+     - 0.986
+     - 0.0014
+     - 1.10
    * - inl, 27 C code (at most 0.59 mV)
-     - 0.114
-     - 0.750
-     - 0.171
-     - 0.263
+     - 0.111
+     - 0.748
+     - 0.118
+     - 0.256
 
-Against the earlier build, settle at slow_cold fell from 1.81 to
-0.348 mV and inl at fast_hot_low from 1.24 to 0.750 mV, which still
-misses. Three more figures miss: settle at fast_hot_low (0.870 mV,
-against 0.176 mV before), and stability_sample at slow_cold (44.9 degrees
-at 1.4 V, against 47.1) and at slow_rc_low (39.8 degrees, against 40.9).
-None was analysed further, and all stand in the pending list under
+Two figures miss apart from ugf_spread: inl at fast_hot_low (0.748 mV)
+and stability_sample at slow_rc_low (40.1 degrees at 1.4 V). Neither was
+analysed further, and both stand in the pending list under
 ``crossings``. The ugf_spread figures miss at every crossing, as they do
 at the sign-off corners.
 
@@ -927,7 +931,7 @@ empty HOME took 1270 s (21 min 10 s) of wall time on 8 cores, as printed by
 its last line, of which the spec rows of signoff/dhatu.toml took 1168 s.
 It ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
 signoff/dhatu.toml, with every figure equal to those of the run above.
-Once the crossings above were recorded, the same .ci/run took 1492 s
+Once the crossings of revision 2 were first recorded, the same .ci/run took 1492 s
 (24 min 52 s), of which the spec rows took 1389 s, with the same figures
 and verdicts. The
 margin, sampler_ron and switch_step benches feed no row, so CI does not

@@ -1440,3 +1440,80 @@ tail off earlier in the handover, where the PT copy, which must stop about
 it, and the bottom mirror then swings more. A mend needs a smaller swing
 of CSP, with the pair parked just below conduction rather than one Vgs
 under INN, and that is a new parking circuit, not built.
+
+39. Settling at 125 C and 1.62 V from the trim reference
+--------------------------------------------------------
+
+The settle bench at 1.62 V and 125 C missed the row on the rising step
+(rows settle_hot_typical_1v62, settle_hot_slow_1v62 and
+settle_hot_fast_1v62, drawn core): 0.922, 0.871 and 0.870 mV with
+typical, slow and fast devices. At typical the error was -0.88 mV at
+100 ns, after a 32 mV overshoot that decayed slowly, and +0.33 mV at
+200 ns.
+
+The output PMOS has 0.22 V across it at VOUT 1.4 V and sits in triode
+there. An operating point at typical, 1.62 V and 125 C gives each finger
+8.6 uS of gm against 6.7 uS of gds, and the loop bench gives 16.2 MHz and
+62 dB at 1 kHz at VIN 1.4 V, against 30.2 MHz and 85.5 dB at 0.8 V. It is
+not what missed the row. With the output PMOS, its replica and the PMOS
+stack six times wider (w = 9, l = 1.5) and an ideal level shift of 0.2 V
+in their gates, so that GP and the quiescent current stayed where they
+were, the UGF at 1.4 V rose only to 21.2 MHz and the error grew to
+1.19 mV (scratch copy, typical).
+
+Node voltages saved in a scratch copy of the bench (typical, drawn core)
+showed TREF 42 mV above its final value 50 ns into the rising step,
+against 15 mV at 27 C and 1.8 V. The kick cut xbrc's 2 uA in weak
+inversion, raised the fold sources' gate line by 46 mV, took about 4 uA
+from each fold source, and decayed with about 250 ns. With 200 pF from
+TREF to VDD the same copy settled to 0.314 mV, while buffering the DAC's
+gate line alone made it worse (1.08 mV), because the DAC's gate area had
+also been TREF's bypass. Each bit had two unit sources, each behind a
+head switch from VDD. In the off one the source floated, so its inverted
+channel sat at TA or TB and coupled their 1.2 V swing into TREF once they
+rose one threshold above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim DAC
+     - Settling at 1.62 V and 125 C (typical, slow, fast)
+     - Other rows
+   * - head switches moved to the drain side, two units a bit
+     - 0.323, 0.324 and 0.324 mV
+     - wake at code 0 and VIN 0.2 V: 0.697 mV at tt and 0.770 mV at
+       ff_hot (0.067 mV before), because the off units sat in triode at
+       zero drain voltage and loaded TREF with their whole channel
+       (design review, row 11)
+   * - one unit a bit, steered to TA or TB by two switches (kept)
+     - 0.320, 0.321 and 0.335 mV; 0.321, 0.317 and 0.338 mV with the
+       units 5 % narrower
+     - wake at 0.01 mV or less at every corner; TREF gate area halved
+   * - steered DAC with 1 or 2 pF from TREF to VDD
+     - code 0 at typical: 0.723 and 0.592 mV
+     - wake 3.73 and 34.8 mV at tt, VIN 0.2 V
+
+The steered DAC is kept. Without a head switch in series, each unit
+carries its full mirror current, which raised the DAC current by about
+4 % and the enabled power at tt from 0.88846 to 0.8888 mW, so the units
+were narrowed by 5 % (0.475 um a unit), which gives 0.88841 mW. The remaining kick reaches TREF through the on
+units' gate-drain overlap and about 8 fF of wiring to TB and the unit
+drains. At codes 0 and 63 the whole DAC current sits on one side, so the
+kick scales the full trim voltage, which acts in the P region, at the end
+of the falling step. Row settle_trim_codes runs codes 0 and 63 and misses
+at code 0: 0.691, 0.632 and 0.736 mV at tt, ss_cold and ff_hot, against
+1.05 mV at tt with the old DAC. Scratch runs with the units 5 % wider
+give 1.02 mV at typical, 1.62 V and 125 C (2.46 mV with the old DAC),
+falling by about 0.02 mV a code to 0.32 mV at code 32. A scratch copy
+with TREF's coupling to those nets moved onto VDD gave 0.534 mV at code 0
+(typical, 1.62 V, 125 C). A mend needs TREF shielded from TB and the unit
+drains, or the branch current taken from a reference of its own, neither
+of which is built.
+
+The output stage was not changed. The summing stage needs GP at least
+0.55 V below VDD at ff_hot (degeneration 0.13 V, fold source 0.23 V with
+a Vdsat of 0.19 V, cascode 0.27 V with 0.15 V), while an LVT output PMOS
+with gm/gds of 10 or more at 0.22 V and 125 C needs a W/L of 6 or more at
+L = 1.5, where its Vsg at fast devices and 125 C is 0.35 to 0.38 V. A
+regular-threshold PMOS in saturation there needs a Vsg of 1.13 V at slow
+devices and -40 C, which leaves GP below GN at 1.62 V.

@@ -118,62 +118,68 @@ The logic and flow figures are in the table of results below.
 ## Results
 
 The figures below come from one `signoff run signoff/dhatu.toml` of
-revision 2 of the speed path with the low-power wake timer (design review,
-sections 7 to 9), in which the core is the drawn layout extracted by the
+revision 2 of the speed path with the low-power wake timer and the
+steered trim DAC (design review, sections 7 to 9 and row 11), in which the core is the drawn layout extracted by the
 sign-off tool (Magic, capacitance only), the bias, output and switches
 are their schematics, and the logic is its synthesised netlist of kit
 cells extracted from their layouts. The typical column is at tt (1.8 V, 27 C)
 and the worst column gives the worst value over tt, ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 125 C) with its corner. The three
-settle_cold rows run the settle bench at -40 C above 1.62 V, at the devices,
-supply and temperature named in their worst column. model_settle compares
+settle_cold rows run the settle bench at -40 C above 1.62 V, and the three
+settle_hot rows at 125 C and 1.62 V, at the devices, supply and temperature
+named in their worst column. settle_trim_codes runs the same steps at trim
+codes 0 and 63. model_settle compares
 the Verilog-A model with those transistors, and the logic and flow rows
 come from Icarus and the OpenROAD flow.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| settle | at most 0.59 mV | 0.222 mV | 0.424 mV, ss_cold | met |
-| settle_cold_slow_1v8 | at most 0.59 mV | | 1.193 mV, slow devices, 1.8 V, -40 C | missed, pending |
-| settle_cold_slow_1v98 | at most 0.59 mV | | 1.612 mV, slow devices, 1.98 V, -40 C | missed, pending |
-| settle_cold_typical_1v98 | at most 0.59 mV | | 1.112 mV, typical devices, 1.98 V, -40 C | missed, pending |
-| function_tt | at most 0.59 mV | 0.303 mV | | met |
-| function | at most 0.59 mV | 0.303 mV | 0.303 mV, tt | met |
-| wake | at most 0.59 mV | 0.067 mV (vin 0.2 V) | 0.067 mV, tt | met |
-| inl | at most 0.59 mV | 0.058 mV | 0.526 mV, ff_hot | met |
-| inl_mismatch | at most 0.59 mV | 1.31 mV (sample 24) | | 9 of 30 samples over, pending |
-| ugf_spread | at most 25 % | 16.1 % | 29.9 %, ss_cold | missed at ss_cold and ff_hot, pending |
+| settle | at most 0.59 mV | 0.217 mV | 0.411 mV, ss_cold | met |
+| settle_cold_slow_1v8 | at most 0.59 mV | | 1.256 mV, slow devices, 1.8 V, -40 C | missed, pending |
+| settle_cold_slow_1v98 | at most 0.59 mV | | 1.652 mV, slow devices, 1.98 V, -40 C | missed, pending |
+| settle_cold_typical_1v98 | at most 0.59 mV | | 1.147 mV, typical devices, 1.98 V, -40 C | missed, pending |
+| settle_hot_typical_1v62 | at most 0.59 mV | | 0.321 mV, typical devices, 1.62 V, 125 C | met |
+| settle_hot_slow_1v62 | at most 0.59 mV | | 0.317 mV, slow devices, 1.62 V, 125 C | met |
+| settle_hot_fast_1v62 | at most 0.59 mV | | 0.338 mV, fast devices, 1.62 V, 125 C | met |
+| settle_trim_codes | at most 0.59 mV | 0.691 mV (code 0) | 0.736 mV, ff_hot (code 0) | missed, pending |
+| function_tt | at most 0.59 mV | 0.336 mV | | met |
+| function | at most 0.59 mV | 0.336 mV | 0.336 mV, tt | met |
+| wake | at most 0.59 mV | 0.0034 mV (vin 0.2 V) | 0.0072 mV, ff_hot (vin 0.2 V) | met |
+| inl | at most 0.59 mV | 0.071 mV | 0.527 mV, ff_hot | met |
+| inl_mismatch | at most 0.59 mV | 1.28 mV (sample 9) | | 8 of 30 samples over, pending |
+| ugf_spread | at most 25 % | 16.3 % | 29.9 %, ss_cold | missed at ss_cold and ff_hot, pending |
 | power | at most 0.9 mW | 0.888 mW (vin 1.4 V, CLK at 100 MHz, timer counting) | | met |
 | disabled | at most 2 uA | (held at ff_hot only) | 1.10 uA, ff_hot, CLK at 20 MHz | met |
 | testbus | at most 0.5 mV | 0.275 mV | 0.296 mV, ss_cold | met |
-| stability_sample (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 51.3 deg (vin 1.4 V) | 49.0 deg, ss_cold (vin 1.4 V) | met |
-| stability_tester (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 68.8 deg (vin 1.4 V) | 68.6 deg, ss_cold | met |
-| startup | at most 12 us | 9.70 us | 9.77 us, ss_cold | met |
-| model_settle | at most 15 % | 12.7 % | 23.5 %, ff_hot | missed at ff_hot, pending |
+| stability_sample (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 51.5 deg (vin 1.4 V) | 49.2 deg, ss_cold (vin 1.4 V) | met |
+| stability_tester (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 69.0 deg (vin 1.4 V) | 68.7 deg, ff_hot (vin 1.4 V) | met |
+| startup | at most 12 us | 9.69 us | 9.76 us, ss_cold | met |
+| model_settle | at most 15 % | 10.0 % | 15.3 %, ff_hot | missed at ff_hot, pending |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations | 0 | 0 | | met |
 | flow_setup | at least 0 ns | 2.95 ns (slow and fast, 5% derate) | | met |
 | flow_hold | at least 0 ns | 0.068 ns (slow and fast, 5% derate) | | met |
 | flow_clock_tree | 0 cells | 0 | | met |
-| noise_allocation | at most 195 uV | 317 uV (vin 0.8 V) | 471 uV, ff_hot (vin 1.4 V) | missed, pending |
-| slew | at least 50 V/us | 41.3 V/us | 21.2 V/us, ss_cold | missed at tt and ss_cold, pending |
+| noise_allocation | at most 195 uV | 317 uV (vin 0.8 V) | 469 uV, ff_hot (vin 1.4 V) | missed, pending |
+| slew | at least 50 V/us | 41.1 V/us | 21.2 V/us, ss_cold | missed at tt and ss_cold, pending |
 | ugf_window_low | at least 24 MHz | | 21.2 MHz, ss_cold | missed, pending |
 | ugf_window_high | at most 37 MHz | | 41.9 MHz, ff_hot | missed, pending |
-| routing_skew | at most 10 % | 16.8 % | 20.4 %, ss_cold | missed at tt and ss_cold, pending |
+| routing_skew | at most 10 % | 17.0 % | 20.5 %, ss_cold | missed at tt and ss_cold, pending |
 | load_flatness | at most 20 % | 29.3 % | 35.3 %, ss_cold | missed at tt and ss_cold, pending |
 | branch_current | at least 15 uA | 29.9 uA | 25.0 uA, ss_cold | met |
-| inrange_settle | at most 0.59 mV | 0.168 mV | 1.82 mV, ss_cold | missed at ss_cold, pending |
+| inrange_settle | at most 0.59 mV | 0.175 mV | 1.85 mV, ss_cold | missed at ss_cold, pending |
 | slew_no_cutoff_branch | at least 1 uA | 0 uA | 0 uA | missed, pending |
-| slew_no_cutoff_output | at least 1 uA | 30.0 uA | 8.45 uA, ss_cold | met |
+| slew_no_cutoff_output | at least 1 uA | 30.0 uA | 8.46 uA, ss_cold | met |
 | replica_ratio | 47.5 to 52.5 | 50.0 | 49.5, ff_hot | met |
 | replica_gate | at most 3000 ohm | 370 ohm | 1337 ohm, ss_cold | met |
 | testbus_well | at most 300 mV | 85 mV | 90 mV, ss_cold | met |
 | power_ready | at most 0.9 mW | 0.870 mW (vin 1.4 V, CLK at 100 MHz, after RDY) | | met |
 | ctrl_sleep | at most 0.5 uA | 0.0003 uA | 0.041 uA, ff_hot | met |
-| offset_n_sigma (stretch) | at most 2 mV | 2.55 mV | | missed |
-| offset_p_sigma (stretch) | at most 2 mV | 2.41 mV | | missed |
+| offset_n_sigma (stretch) | at most 2 mV | 1.94 mV | | met |
+| offset_p_sigma (stretch) | at most 2 mV | 2.90 mV | | missed |
 | noise (stretch) | at most 100 uV | 317 uV | | missed |
-| inl_sigma (stretch) | at most 0.15 mV | 0.333 mV (schematic core) | | missed |
+| inl_sigma (stretch) | at most 0.15 mV | 0.328 mV (schematic core) | | missed |
 | handover_tails (stretch) | recorded | 1.54 at ss_cold, no hysteresis | | recorded |
 
 Every open row is listed with its reason in `signoff/pending`, and the
