@@ -107,9 +107,15 @@ xrg2  SG2  VSS  VSS  sky130_fd_pr__res_high_po w=1 l=7.2
 * ==============================================================================
 * Offset binary: bit k steers 2^k units to TA when set and to TB when clear,
 * so the sum into the two resistors stays at 63 units for every code.
-*   V(TA) - V(TB) = (2 code - 63) x 0.24 uA x 4 kohm      (1.9 mV a code)
+*   V(TA) - V(TB) = (2 code - 63) x 0.237 uA x 7.0 kohm      (3.3 mV a code)
 * The unit is V/R from the bias and the resistors are the same poly, so the
-* step does not move with temperature.
+* trim voltage does not move with temperature.
+* The P-region offset follows (Id/gm) ln(1 + z) of the pair, where z is the
+* replicas' current difference over a pair device's current. Code 0 thus
+* reaches about 3 mV further than code 63, and at code 32 both replica
+* gates sit 52 mV above VOUT, which cuts their share. 7.0 kohm lets code 63
+* reach 16 mV at slow devices; a code then moves the step by 0.59 to
+* 0.67 mV from slow to fast devices (trim range bench).
 
 * Bit inverters
 xi0p  TRIM0B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -129,27 +135,31 @@ xi5n  TRIM5B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 a
 * Every unit carries its current at every code. A unit that is switched off
 * leaves its channel at TA or TB, which couples their 1.2 V swing into TREF
 * and so into the branch current.
-xu0   S0   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.475 l=4 nf=1 ad=0.138 as=0.138 pd=1.53 ps=1.53  $ 1 unit, 0.24 uA
+* Bits 3 to 5 are 4.02 um fingers of 8 units each. A narrow l=4 device
+* carries 13 % more per width than these fingers at tt and about the same
+* at ss, so bits 0 and 1 are l=8, which tracks within 6 %, and the widths of
+* bits 0 to 2 are set for binary currents at tt.
+xu0   S0   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.955 l=8 nf=1 ad=0.277 as=0.277 pd=2.49 ps=2.49  $ 1 unit, 0.237 uA
 xa0s  TA   TRIM0B S0   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb0s  TB   TRIM0  S0   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu1   S1   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.95 l=4 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48  $ 2 units
+xu1   S1   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.035 l=8 nf=1 ad=0.59 as=0.59 pd=4.65 ps=4.65  $ 2 units
 xa1s  TA   TRIM1B S1   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb1s  TB   TRIM1  S1   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu2   S2   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=4 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ 4 units
+xu2   S2   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.88 l=4 nf=1 ad=0.545 as=0.545 pd=4.34 ps=4.34  $ 4 units
 xa2s  TA   TRIM2B S2   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2s  TB   TRIM2  S2   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3   S3   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.8 l=4 nf=1 ad=1.1 as=1.1 pd=8.18 ps=8.18  $ 8 units
+xu3   S3   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.02 l=4 nf=1 ad=1.17 as=1.17 pd=8.62 ps=8.62  $ 8 units
 xa3s  TA   TRIM3B S3   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb3s  TB   TRIM3  S3   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu4   S4   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 nf=2 ad=1.1 as=2.2 pd=8.18 ps=16.4  $ 16 units
+xu4   S4   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8.04 l=4 nf=2 ad=1.17 as=2.33 pd=8.62 ps=17.2  $ 16 units
 xa4s  TA   TRIM4B S4   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb4s  TB   TRIM4  S4   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu5   S5   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.2 l=4 nf=4 ad=2.2 as=3.31 pd=16.4 ps=24.5  $ 32 units
+xu5   S5   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.08 l=4 nf=4 ad=2.33 as=3.5 pd=17.2 ps=25.9  $ 32 units
 xa5s  TA   TRIM5B S5   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb5s  TB   TRIM5  S5   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Trim resistors to VOUT
-xra   TA  VOUT VSS sky130_fd_pr__res_high_po w=0.35 l=3.05  $ 4 kohm
-xrb   TB  VOUT VSS sky130_fd_pr__res_high_po w=0.35 l=3.05
+xra   TA  VOUT VSS sky130_fd_pr__res_high_po w=0.35 l=6.05  $ 7.0 kohm
+xrb   TB  VOUT VSS sky130_fd_pr__res_high_po w=0.35 l=6.05
 
 .ends summing

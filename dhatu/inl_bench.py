@@ -70,6 +70,19 @@ def set_conditions(spice, vdd, temp, bus, code=None):
     spice.command(f"option temp={temp}")
 
 
+def read_step(spice, code):
+    """Crossover step of one code as the tester reads it through TBV, in V."""
+    set_conditions(spice, SEARCH_VDD, SEARCH_TEMP, TESTER, code)
+    vin, tbv = [], []
+    for first, last in (trim.P_LEVELS, trim.N_LEVELS):
+        spice.command(f"dc vsrc {first} {last + 1e-6} {last - first}")
+        vin.extend(spice.vector("v(vin)"))
+        tbv.extend(spice.vector("v(tbv)"))
+    result = trim.crossover_step(vin, tbv)
+    print(f"search code {code}: step {result * 1e3:.4f} mV", file=sys.stderr)
+    return result
+
+
 def main():
     header = environment("SIGNOFF_HEADER", "inl")
     cells = environment("SIGNOFF_NETLIST", "inl")
@@ -81,18 +94,7 @@ def main():
     netlist.write_text(BENCH.format(header=header, cells=cells, root=ROOT))
     spice = Spice(netlist, log=folder / "inl.log")
 
-    def step_of_code(code):
-        set_conditions(spice, SEARCH_VDD, SEARCH_TEMP, TESTER, code)
-        vin, tbv = [], []
-        for first, last in (trim.P_LEVELS, trim.N_LEVELS):
-            spice.command(f"dc vsrc {first} {last + 1e-6} {last - first}")
-            vin.extend(spice.vector("v(vin)"))
-            tbv.extend(spice.vector("v(tbv)"))
-        result = trim.crossover_step(vin, tbv)
-        print(f"search code {code}: step {result * 1e3:.4f} mV", file=sys.stderr)
-        return result
-
-    code, residual = trim.search(step_of_code)
+    code, residual = trim.search(lambda code: read_step(spice, code))
 
     set_conditions(spice, vdd, temp, IDLE, code)
     spice.command(f"dc vsrc {SWEEP[0]} {SWEEP[1] + SWEEP[2] / 2} {SWEEP[2]}")

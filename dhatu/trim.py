@@ -80,6 +80,25 @@ def search(step_of_code, low=16, high=48):
         best = better
 
 
+def reach(step_of_code):
+    """Return (low, high, per_code) of the trim, in V.
+
+    `low` is the crossover step at code 0 less the step at midscale, `high`
+    the step at midscale less the step at code 63, so both are positive
+    when the codes move the step the way the trim search expects, and
+    `per_code` is the mean step a code from code 0 to code 63.
+    """
+    steps = {}
+    for code in (0, MIDSCALE, CODES - 1):
+        value = float(step_of_code(code))
+        if not np.isfinite(value):
+            raise TrimError(f"code {code}: reading is not a number")
+        steps[code] = value
+    low = steps[0] - steps[MIDSCALE]
+    high = steps[MIDSCALE] - steps[CODES - 1]
+    return low, high, (low + high) / (CODES - 1)
+
+
 def code_bits(code):
     """TRIM[5:0] levels (0 or 1), bit 0 first."""
     if not 0 <= code < CODES or int(code) != code:

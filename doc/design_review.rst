@@ -153,6 +153,12 @@ The findings are listed in the order they were raised.
      - major
      - Units steered; TREF shield not built.
      - settle_hot rows, settle_trim_codes
+   * - 12
+     - Trim reached 11.8 mV: replica gates 28 mV above VOUT, units not
+       binary, offset follows ln(1 + z).
+     - major
+     - Binary units; 7.0 kohm trim resistors.
+     - trim_range row
 
 2. Run time
 -----------
@@ -868,8 +874,9 @@ datasheet (section 4) and signoff/pending.
 The crossings of section 4 were run again on this version, outside CI,
 with the commands of ``make crossings`` (the four corners split over
 three streams run side by side, drawn core extracted, with trim units 5 %
-wider than the present 0.475 um, which moves the DAC current alone). Each
-figure is the worst over the bench's input levels.
+wider than the 0.475 um units that the steered DAC then had, which moves
+the DAC current alone). Each figure is the worst over the bench's input
+levels.
 
 .. list-table::
    :header-rows: 1
@@ -925,6 +932,13 @@ and stability_sample at slow_rc_low (40.1 degrees at 1.4 V). Neither was
 analysed further, and both stand in the pending list under
 ``crossings``. The ugf_spread figures miss at every crossing, as they do
 at the sign-off corners.
+
+After the trim units were resized to binary currents and the trim
+resistors raised to 7.0 kohm (row 12), the inl bench alone was run again
+at the four crossings (``signoff sim benches/crossings.toml inl --corner
+C --samples 0``, drawn core): 0.205, 0.837, 0.200 and 0.322 mV at
+slow_cold, fast_hot_low, slow_rc_low and fast_rc_high. The other rows of
+the table were not run again.
 
 With the pending list brought up to date, .ci/run on a clean clone with an
 empty HOME took 1270 s (21 min 10 s) of wall time on 8 cores, as printed by

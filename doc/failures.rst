@@ -1517,3 +1517,100 @@ with gm/gds of 10 or more at 0.22 V and 125 C needs a W/L of 6 or more at
 L = 1.5, where its Vsg at fast devices and 125 C is 0.35 to 0.38 V. A
 regular-threshold PMOS in saturation there needs a Vsg of 1.13 V at slow
 devices and -40 C, which leaves GP below GN at 1.62 V.
+
+40. Crossover trim range short of 16 mV
+---------------------------------------
+
+The trim range bench (row trim_range, drawn core) reads the crossover step
+through TBV at 27 C and 1.8 V, as the trim search does, at codes 0, 32
+and 63. It gave +12.83 and -11.83 mV against code 32 at typical (0.391 mV
+a code), +12.3 and -11.3 mV at slow devices, and the specification asks
+for plus or minus 16 mV at about 0.5 mV a step.
+
+Operating points at VIN 0.25 to 0.45 V (typical, schematic) showed three
+causes.
+
+- TA and TB sat 27.5 mV above VOUT at code 32, because the 63 units split
+  between the two resistors. Each replica finger therefore carried 0.80
+  of a pair finger's current, and its gm was 0.217 of a pair device's
+  gm, not the quarter that the DAC was sized for.
+- The units were not binary. With the simulator settings of the benches,
+  a narrow l=4 device carries 12 % more per width than the wide fingers
+  at tt: bit 0 gave 0.253 uA and bit 5 7.22 uA (0.226 uA a unit). So each
+  code moved V(TA) - V(TB) by 1.84 mV, not 2 mV, and the carry at code
+  32 was -0.7 LSB.
+- The P-region offset follows (Id/gm) ln(1 + z) of the P pair, where z is
+  the replicas' current difference over a pair device's current. Code 63
+  therefore reaches less than code 0, by about the square of the reach
+  over Id/gm (0.12 to 0.14 V here): 2 to 3 mV at 16 mV. Plus or minus
+  16 mV at slow devices needs a mean step of about 0.56 mV a code there.
+
+Each attempt gives the smaller of the two reaches (row trim_range).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Typical
+     - Slow
+     - Fast
+   * - 1. trim resistors 4.9, 5.4 and 6.1 kohm (l = 3.97, 4.5 and 5.15),
+       units as before (schematic)
+     - 13.90, 15.00 and 16.26 mV
+     - 13.09, 14.08 and 15.19 mV
+     - not run
+   * - 2. units sized for binary currents in a plain ngspice run, and
+       resistors 5.8, 6.4, 6.8, 7.0 and 7.2 kohm (schematic)
+     - 15.72, 16.71, 17.40, 17.79 and 18.15 mV
+     - 14.70, 15.56, 16.16, 16.57 and 16.81 mV
+     - 16.96, not run, 18.87, 19.26 and 19.73 mV
+   * - 3. units sized with the benches' own simulator settings, 7.0 kohm
+       (kept, drawn core)
+     - 18.10 mV
+     - 16.86 mV
+     - 19.60 mV
+
+Attempt 2 met the range from 6.8 kohm on, but the trim search at typical
+with 7.0 kohm stopped at code 31 with a residual step of 0.42 mV (inl
+bench, schematic). In the plain ngspice run a multi-finger device did
+not carry what its fingers carry as single devices. With the HSPICE
+compatibility that the sign-off tool and the benches set, it does (8.04 um
+at nf = 2 gives twice a 4.02 um device), so bits 4 and 5 carried 5 % more
+than sized. Codes 16, 32 and 48 then moved the step by 0.94 to 1.07 mV,
+against about 0.6 mV for the other codes.
+
+Attempt 3 builds bits 3 to 5 from 4.02 um fingers at l = 4 (0.237 uA a
+unit), sizes bits 0 to 2 for binary currents at tt, and makes bits 0 and
+1 l = 8. Narrow l=4 devices lose their 12 % excess per width at slow
+devices, while the l=8 bits track the wide fingers within 6 %. The carry
+at code 32 is then -1.00 units at tt and -1.31 units at ss (ideal -1),
+in a block bench of the six units on a 1 uA diode. The 63 units draw
+14.95 uA, 0.59 uA more than before. Code 0 still reaches about 3 mV
+further than code 63 (21.09 against 18.10 mV at typical), and the mean
+step is 0.585, 0.622 and 0.668 mV a code at slow, typical and fast
+devices.
+
+With attempt 3 every row met before is still met at the same corners,
+apart from the stretch row offset_n_sigma (below) (``signoff sim`` of
+each bench at each corner, drawn core). The INL after
+trim is 0.152, 0.191 and 0.460 mV at tt, ss_cold and ff_hot (0.071 and
+0.527 mV before at tt and ff_hot). settle_trim_codes, missed before, is met: 0.442, 0.322 and
+0.587 mV at tt, ss_cold and ff_hot, with code 0 the worst; at typical,
+1.62 V and 125 C code 0 still gives 1.028 mV (outside CI). Other figures
+moved:
+
+- The wake time at VIN 0.8 V rose from 299 to 429 ns at tt (286 to 480 ns
+  at ff_hot), set by codes 0 and 63, whose trim now moves the input by
+  about 20 mV; RDY at 100 MHz still comes after it at the three corners.
+- The transistors' rising step at ff_hot reaches 0.59 mV at 82.0 ns, not
+  66.5 ns, because a shoulder of about -0.53 mV from 70 to 80 ns moved to
+  -0.64 mV. model_settle there grew from 15.3 to 26.1 %.
+- The enabled power at tt rose from 0.88841 to 0.88871 mW with the
+  0.59 uA of the DAC.
+- The INL at fast process, 1.62 V and 125 C with low resistors and
+  capacitors (a crossing, outside CI) rose from 0.748 to 0.837 mV.
+- The mismatch samples are drawn anew with any change of the extracted
+  netlist: offset_n_sigma went from 1.94 to 2.08 mV and offset_p_sigma
+  from 2.90 to 1.97 mV, with the pairs and their loads unchanged, and
+  inl_mismatch from 8 to 11 samples of 30 over 0.59 mV (worst 1.28 and
+  1.26 mV). The 30 codes found span 16 to 40, inside the range.

@@ -39,8 +39,8 @@ fold           -                centroid xtd xfa1 xfa2 | centroid xpfd xfi1 xfo1
 fold_degeneration -             chain xrfi xrfo xrpf
 pmos           p-rail           centroid xfnd xbp xsn xnt2 xpt1 | chain xtp xpt0 xrpt xfpk1 xfpk2
 trim_switch    -                chain xi0n xi1n xi2n xi3n xi4n xi5n | chain xi0p xi1p xi2p xi3p xi4p xi5p xa0s xb0s xa1s xb1s xa2s xb2s xa3s xb3s xa4s xb4s xa5s xb5s
-trim_high      -                centroid xu5 xu4
-trim_low       res              centroid xu3 xu2 xu1 xu0 | chain xra xrb
+trim_high      -                centroid xu5 xu4 | chain xra xrb
+trim_low       res              centroid xu3 xu2 xu1 xu0
 """
 
 # Fold, mirror and output nodes, whose capacitance costs phase margin and

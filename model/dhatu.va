@@ -44,7 +44,7 @@ module dhatu_model(vdd, vss, vin, vout, fb, en);
     parameter real os3        = 0;
     parameter real os4        = 0;
     parameter real step_mid   = 0;
-    parameter real trim_step  = 0.4e-3;
+    parameter real trim_step  = 0.6e-3;
     (* type="instance" *)
     parameter real code       = 32      from [0:63];
     parameter real v_cross    = 0.85;

@@ -74,3 +74,20 @@ def test_code_bits():
     assert trim.code_bits(5) == [1, 0, 1, 0, 0, 0]
     with pytest.raises(trim.TrimError):
         trim.code_bits(64)
+
+
+def test_reach_of_a_linear_trim():
+    low, high, per_code = trim.reach(lambda code: 0.5e-3 * (31.5 - code) + 0.2e-3)
+    assert low == pytest.approx(16e-3)
+    assert high == pytest.approx(15.5e-3)
+    assert per_code == pytest.approx(0.5e-3)
+
+
+def test_reach_of_a_reversed_trim_is_negative():
+    low, high, _ = trim.reach(lambda code: 0.5e-3 * (code - 31.5))
+    assert low < 0 and high < 0
+
+
+def test_reach_fails_on_a_bad_reading():
+    with pytest.raises(trim.TrimError, match="code 63"):
+        trim.reach(lambda code: np.nan if code == 63 else 0.0)

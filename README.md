@@ -119,7 +119,8 @@ The logic and flow figures are in the table of results below.
 
 The figures below come from one `signoff run signoff/dhatu.toml` of
 revision 2 of the speed path with the low-power wake timer and the
-steered trim DAC (design review, sections 7 to 9 and row 11), in which the core is the drawn layout extracted by the
+steered trim DAC with binary units (design review, sections 7 to 9 and
+rows 11 and 12), in which the core is the drawn layout extracted by the
 sign-off tool (Magic, capacitance only), the bias, output and switches
 are their schematics, and the logic is its synthesised netlist of kit
 cells extracted from their layouts. The typical column is at tt (1.8 V, 27 C)
@@ -128,58 +129,61 @@ and the worst column gives the worst value over tt, ss_cold (1.62 V,
 settle_cold rows run the settle bench at -40 C above 1.62 V, and the three
 settle_hot rows at 125 C and 1.62 V, at the devices, supply and temperature
 named in their worst column. settle_trim_codes runs the same steps at trim
-codes 0 and 63. model_settle compares
+codes 0 and 63, and trim_range reads the change of the crossover step from
+code 32 to codes 0 and 63 through the test bus at 27 C and 1.8 V at each
+corner's process. model_settle compares
 the Verilog-A model with those transistors, and the logic and flow rows
 come from Icarus and the OpenROAD flow.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| settle | at most 0.59 mV | 0.217 mV | 0.411 mV, ss_cold | met |
-| settle_cold_slow_1v8 | at most 0.59 mV | | 1.256 mV, slow devices, 1.8 V, -40 C | missed, pending |
-| settle_cold_slow_1v98 | at most 0.59 mV | | 1.652 mV, slow devices, 1.98 V, -40 C | missed, pending |
-| settle_cold_typical_1v98 | at most 0.59 mV | | 1.147 mV, typical devices, 1.98 V, -40 C | missed, pending |
-| settle_hot_typical_1v62 | at most 0.59 mV | | 0.321 mV, typical devices, 1.62 V, 125 C | met |
-| settle_hot_slow_1v62 | at most 0.59 mV | | 0.317 mV, slow devices, 1.62 V, 125 C | met |
-| settle_hot_fast_1v62 | at most 0.59 mV | | 0.338 mV, fast devices, 1.62 V, 125 C | met |
-| settle_trim_codes | at most 0.59 mV | 0.691 mV (code 0) | 0.736 mV, ff_hot (code 0) | missed, pending |
-| function_tt | at most 0.59 mV | 0.336 mV | | met |
-| function | at most 0.59 mV | 0.336 mV | 0.336 mV, tt | met |
-| wake | at most 0.59 mV | 0.0034 mV (vin 0.2 V) | 0.0072 mV, ff_hot (vin 0.2 V) | met |
-| inl | at most 0.59 mV | 0.071 mV | 0.527 mV, ff_hot | met |
-| inl_mismatch | at most 0.59 mV | 1.28 mV (sample 9) | | 8 of 30 samples over, pending |
-| ugf_spread | at most 25 % | 16.3 % | 29.9 %, ss_cold | missed at ss_cold and ff_hot, pending |
-| power | at most 0.9 mW | 0.888 mW (vin 1.4 V, CLK at 100 MHz, timer counting) | | met |
+| settle | at most 0.59 mV | 0.176 mV | 0.330 mV, ss_cold | met |
+| settle_cold_slow_1v8 | at most 0.59 mV | | 1.415 mV, slow devices, 1.8 V, -40 C | missed, pending |
+| settle_cold_slow_1v98 | at most 0.59 mV | | 1.727 mV, slow devices, 1.98 V, -40 C | missed, pending |
+| settle_cold_typical_1v98 | at most 0.59 mV | | 1.259 mV, typical devices, 1.98 V, -40 C | missed, pending |
+| settle_hot_typical_1v62 | at most 0.59 mV | | 0.300 mV, typical devices, 1.62 V, 125 C | met |
+| settle_hot_slow_1v62 | at most 0.59 mV | | 0.365 mV, slow devices, 1.62 V, 125 C | met |
+| settle_hot_fast_1v62 | at most 0.59 mV | | 0.305 mV, fast devices, 1.62 V, 125 C | met |
+| settle_trim_codes | at most 0.59 mV | 0.442 mV (code 0) | 0.587 mV, ff_hot (code 0) | met |
+| function_tt | at most 0.59 mV | 0.413 mV | | met |
+| function | at most 0.59 mV | 0.413 mV | 0.413 mV, tt | met |
+| wake | at most 0.59 mV | 0.024 mV (vin 0.2 V) | 0.036 mV, ff_hot (vin 0.2 V) | met |
+| inl | at most 0.59 mV | 0.152 mV | 0.460 mV, ff_hot | met |
+| inl_mismatch | at most 0.59 mV | 1.26 mV (sample 4) | | 11 of 30 samples over, pending |
+| trim_range | at least 16 mV | 18.1 mV | 16.9 mV, ss_cold | met |
+| ugf_spread | at most 25 % | 16.9 % | 29.9 %, ss_cold | missed at ss_cold and ff_hot, pending |
+| power | at most 0.9 mW | 0.889 mW (vin 1.4 V, CLK at 100 MHz, timer counting) | | met |
 | disabled | at most 2 uA | (held at ff_hot only) | 1.10 uA, ff_hot, CLK at 20 MHz | met |
 | testbus | at most 0.5 mV | 0.275 mV | 0.296 mV, ss_cold | met |
-| stability_sample (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 51.5 deg (vin 1.4 V) | 49.2 deg, ss_cold (vin 1.4 V) | met |
-| stability_tester (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 69.0 deg (vin 1.4 V) | 68.7 deg, ff_hot (vin 1.4 V) | met |
-| startup | at most 12 us | 9.69 us | 9.76 us, ss_cold | met |
-| model_settle | at most 15 % | 10.0 % | 15.3 %, ff_hot | missed at ff_hot, pending |
+| stability_sample (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 51.6 deg (vin 1.4 V) | 49.3 deg, ss_cold (vin 1.4 V) | met |
+| stability_tester (VIN 0.2, 0.8 and 1.4 V) | at least 45 deg | 69.1 deg (vin 1.4 V) | 68.8 deg, ff_hot (vin 1.4 V) | met |
+| startup | at most 12 us | 9.70 us | 9.77 us, ss_cold | met |
+| model_settle | at most 15 % | 12.4 % | 26.1 %, ff_hot | missed at ff_hot, pending |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations | 0 | 0 | | met |
 | flow_setup | at least 0 ns | 2.95 ns (slow and fast, 5% derate) | | met |
 | flow_hold | at least 0 ns | 0.068 ns (slow and fast, 5% derate) | | met |
 | flow_clock_tree | 0 cells | 0 | | met |
-| noise_allocation | at most 195 uV | 317 uV (vin 0.8 V) | 469 uV, ff_hot (vin 1.4 V) | missed, pending |
-| slew | at least 50 V/us | 41.1 V/us | 21.2 V/us, ss_cold | missed at tt and ss_cold, pending |
+| noise_allocation | at most 195 uV | 315 uV (vin 0.8 V) | 468 uV, ff_hot (vin 1.4 V) | missed, pending |
+| slew | at least 50 V/us | 42.3 V/us | 21.1 V/us, ss_cold | missed at tt and ss_cold, pending |
 | ugf_window_low | at least 24 MHz | | 21.2 MHz, ss_cold | missed, pending |
-| ugf_window_high | at most 37 MHz | | 41.9 MHz, ff_hot | missed, pending |
-| routing_skew | at most 10 % | 17.0 % | 20.5 %, ss_cold | missed at tt and ss_cold, pending |
-| load_flatness | at most 20 % | 29.3 % | 35.3 %, ss_cold | missed at tt and ss_cold, pending |
+| ugf_window_high | at most 37 MHz | | 42.3 MHz, ff_hot | missed, pending |
+| routing_skew | at most 10 % | 16.9 % | 20.1 %, ss_cold | missed at tt and ss_cold, pending |
+| load_flatness | at most 20 % | 29.6 % | 35.5 %, ss_cold | missed at tt and ss_cold, pending |
 | branch_current | at least 15 uA | 29.9 uA | 25.0 uA, ss_cold | met |
-| inrange_settle | at most 0.59 mV | 0.175 mV | 1.85 mV, ss_cold | missed at ss_cold, pending |
+| inrange_settle | at most 0.59 mV | 0.155 mV | 1.88 mV, ss_cold | missed at ss_cold, pending |
 | slew_no_cutoff_branch | at least 1 uA | 0 uA | 0 uA | missed, pending |
-| slew_no_cutoff_output | at least 1 uA | 30.0 uA | 8.46 uA, ss_cold | met |
+| slew_no_cutoff_output | at least 1 uA | 30.9 uA | 8.46 uA, ss_cold | met |
 | replica_ratio | 47.5 to 52.5 | 50.0 | 49.5, ff_hot | met |
 | replica_gate | at most 3000 ohm | 370 ohm | 1337 ohm, ss_cold | met |
-| testbus_well | at most 300 mV | 85 mV | 90 mV, ss_cold | met |
+| testbus_well | at most 300 mV | 84 mV | 90 mV, ss_cold | met |
 | power_ready | at most 0.9 mW | 0.870 mW (vin 1.4 V, CLK at 100 MHz, after RDY) | | met |
 | ctrl_sleep | at most 0.5 uA | 0.0003 uA | 0.041 uA, ff_hot | met |
-| offset_n_sigma (stretch) | at most 2 mV | 1.94 mV | | met |
-| offset_p_sigma (stretch) | at most 2 mV | 2.90 mV | | missed |
-| noise (stretch) | at most 100 uV | 317 uV | | missed |
-| inl_sigma (stretch) | at most 0.15 mV | 0.328 mV (schematic core) | | missed |
+| offset_n_sigma (stretch) | at most 2 mV | 2.08 mV | | missed |
+| offset_p_sigma (stretch) | at most 2 mV | 1.97 mV | | met |
+| noise (stretch) | at most 100 uV | 315 uV | | missed |
+| inl_sigma (stretch) | at most 0.15 mV | 0.383 mV (schematic core) | | missed |
 | handover_tails (stretch) | recorded | 1.54 at ss_cold, no hysteresis | | recorded |
 
 Every open row is listed with its reason in `signoff/pending`, and the
@@ -276,18 +280,17 @@ ss_cold.
 
 | Corner | Settling, transistors | Settling, model | settle_error_pct | Falling step, transistors | Falling step, model | Wake, transistors | Wake, model |
 |---|---|---|---|---|---|---|---|
-| tt | 84.8 | 76.0 | 10.4 | 76.4 | 60.7 | 107 | 70 |
-| ss_cold | 129.2 | 113.0 | 12.5 | 127.2 | 95.3 | 189 | 100 |
-| ff_hot | 65.5 | 68.4 | 4.4 | 65.5 | 44.7 | 139 | 62 |
+| tt | 79.6 | 69.8 | 12.4 | 64.1 | 55.5 | 308 | 59 |
+| ss_cold | 87.1 | 94.3 | 8.2 | 81.8 | 94.3 | 465 | 89 |
+| ff_hot | 82.0 | 60.6 | 26.1 | 73.4 | 39.4 | 216 | 55 |
 
-The model settles the falling step much sooner than the transistors. After
-slewing down, the transistors recover with a bump of about 23 mV at tt,
-and at ff_hot they carry a slow tail of about 1 mV at 50 ns. The model has
-no element for either. At ff_hot the slower step is the model's rising one
-and the transistors' falling one. The loop match leaves up to 16 % in
-crossover frequency and 17 degrees of margin at the low end of the input
-range, where the output resistance and the load alone give more phase lag
-than the transistors show.
+The model settles the falling step 14 % sooner than the transistors at tt
+and 46 % sooner at ff_hot, where the transistors carry a slow tail from
+the tail copy lines, for which the model has no element. At ss_cold the
+model's falling step is the slower one. At ff_hot the transistors' rising
+step has a shoulder just past 0.59 mV from 70 to 80 ns and is their slower
+step. The loop fit leaves up to 21 % in crossover frequency and 13 degrees
+of margin at ff_hot (datasheet, section 10).
 
 Two records too long for CI run on the model fit that the model bench makes
 at tt. `make inl-fine` sweeps 0.2 to 1.4 V in 1 mV steps with the code that
@@ -300,15 +303,15 @@ are listed below.
 
 | Record | Figure |
 |---|---|
-| fine INL, code 34 | 0.158 mV |
-| SFDR at 493 kHz | 50.9 dB (ideal quantiser alone: 76.8 dB) |
+| fine INL, code 32 | 0.034 mV |
+| SFDR at 493 kHz | 59.2 dB (ideal quantiser alone: 76.8 dB) |
 
 The largest spur is the second harmonic. With 11 cycles instead of 101 (a
-single run outside the records, with the earlier sampling gate) it falls
-by 18.6 dB, close to the ratio of the tone frequencies, so it comes from a
-delay that changes with the input level rather than from the static curve.
-This follows the crossover frequency, which falls from 46 MHz at 0.2 V to
-29 MHz at 1.4 V.
+single run outside the records, on an earlier build with the earlier
+sampling gate) it fell by 18.6 dB, close to the ratio of the tone
+frequencies, so it comes from a delay that changes with the input level
+rather than from the static curve. This follows the crossover frequency,
+which falls from 35 MHz at 0.2 V to 31 MHz at 1.4 V at tt (loop bench).
 
 ## INL over temperature
 
@@ -332,7 +335,7 @@ The tree follows the blocks and views below.
 | benches/ | ngspice decks, one for each row, and the bench loads |
 | layout/ | the core layout script and its picture script |
 | model/ | the Verilog-A model of the buffer |
-| dhatu/ | Python measures, the trim search and the INL command bench |
+| dhatu/ | Python measures, the trim search, and the INL and trim range command benches |
 | signoff/ | dhatu.toml, core.toml, the locked limits and the pending list |
 | tests/ | pytest of dhatu/ and of the layout script, with inputs in tests/cases/ |
 | doc/ | datasheet, design review, failure log, records of the long model runs and plots |
