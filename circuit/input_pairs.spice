@@ -56,8 +56,8 @@ xcp   VDD INN CSP CSP sky130_fd_pr__nfet_01v8_lvt w=16   l=0.5 nf=2 ad=2.32  as=
 * ------------------------------------------------------------------------------
 * One finger of the P pair on the same common source, so its share follows
 * the P pair's gm in every region. TA and TB sit 52 mV above VOUT at code 32
-* and part by up to 100 mV at codes 0 and 63, so each finger carries 0.7 of
-* a pair finger's current at code 32 and 0.5 to 1.0 of it at the ends.
+* and part by up to 105 mV at codes 0 and 63, so each finger carries 0.65
+* of a pair finger's current at code 32 and 0.4 to 1.0 of it at the ends.
 xrt1  DP1 TA  CSP CSP sky130_fd_pr__pfet_01v8_lvt w=12   l=2.5 nf=1 ad=3.48  as=3.48  pd=24.6 ps=24.6  $ 1:4 of a pair device
 xrt2  DP2 TB  CSP CSP sky130_fd_pr__pfet_01v8_lvt w=12   l=2.5 nf=1 ad=3.48  as=3.48  pd=24.6 ps=24.6
 

@@ -137,7 +137,7 @@ xi5n  TRIM5B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 a
 * and so into the branch current.
 * Bits 3 to 5 are 4.02 um fingers of 8 units each. A narrow l=4 device
 * carries 13 % more per width than these fingers at tt and about the same
-* at ss, so bits 0 and 1 are l=8, which tracks within 6 %, and the widths of
+* at ss, so bits 0 and 1 are l=8, which tracks within 7 %, and the widths of
 * bits 0 to 2 are set for binary currents at tt.
 xu0   S0   TREF   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.955 l=8 nf=1 ad=0.277 as=0.277 pd=2.49 ps=2.49  $ 1 unit, 0.237 uA
 xa0s  TA   TRIM0B S0   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

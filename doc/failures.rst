@@ -1582,7 +1582,7 @@ against about 0.6 mV for the other codes.
 Attempt 3 builds bits 3 to 5 from 4.02 um fingers at l = 4 (0.237 uA a
 unit), sizes bits 0 to 2 for binary currents at tt, and makes bits 0 and
 1 l = 8. Narrow l=4 devices lose their 12 % excess per width at slow
-devices, while the l=8 bits track the wide fingers within 6 %. The carry
+devices, while the l=8 bits track the wide fingers within 7 %. The carry
 at code 32 is then -1.00 units at tt and -1.31 units at ss (ideal -1),
 in a block bench of the six units on a 1 uA diode. The 63 units draw
 14.95 uA, 0.59 uA more than before. Code 0 still reaches about 3 mV
